@@ -1,0 +1,89 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import MeasureError, cli, raw, rf, tank, trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEP = "ac lin 2001 1.6g 3.6g"
+TARGET = 2.4e9
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"could not find a valid modelname|unable to open", re.I | re.M)
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def deck(title, params, control):
+    lines = [f"* {title}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'benches' / 'fixture.spice'}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    lines += [".control", *control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(name, text):
+    """Run one deck in the bench's folder. Any ngspice error ends the bench with no figure."""
+    place = folder()
+    (place / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=place, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (place / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        found = ERRORS.search(log)
+        cli.fail(f"ngspice failed on {name}.sp (exit {done.returncode}): {found.group(0).strip() if found else 'see its log'}")
+
+
+def read(name):
+    try:
+        return raw.read_one(folder() / name)
+    except MeasureError as error:
+        cli.fail(str(error))
+
+
+def tank_impedance(plot):
+    return plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)")
+
+
+def tank_sweeps(prefix, settings):
+    """Tank impedance for each (name, params) in settings, one ngspice run, one raw file each."""
+    control = []
+    for name, params in settings:
+        control += [f"alterparam {key} = {value}" for key, value in params.items()]
+        control += ["reset", SWEEP, f"write {prefix}_{name}.raw v(out_p) v(out_n)", "destroy all"]
+    simulate(prefix, deck(f"tank impedance, {prefix}", {"emf_ac": 0, "itest_ac": 1}, control))
+    return {name: tank_impedance(read(f"{prefix}_{name}.raw")) for name, _ in settings}
+
+
+def resonance(frequency, impedance, what):
+    try:
+        return tank.resonance(frequency, impedance)
+    except MeasureError as error:
+        cli.fail(f"{what}: {error}")
+
+
+def channel_trim():
+    """Bank code nearest 2.4 GHz in wide mode, then the Q code that the trim routine picks there."""
+    wide = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}) for code in range(16)])
+    centres = {code: resonance(*wide[code], f"wide mode, bank code {code}").f0 for code in wide}
+    bank = trim.pick_bank(centres, TARGET)
+
+    selective = tank_sweeps("trim_q", [(code, {"mode": 1, "bank": bank, "qcode": code}) for code in range(16)])
+    resonances = {code: resonance(*selective[code], f"selective mode, q code {code}") for code in selective}
+    q_wide = resonance(*wide[bank], f"wide mode, bank code {bank}")
+    try:
+        q_code = trim.pick_q(q_wide.q, resonances)
+    except MeasureError as error:
+        cli.fail(f"trim at bank code {bank}: {error}")
+    return bank, q_code, wide[bank], q_wide, selective, resonances
+
+
+def conductance_at(frequency, impedance, point):
+    return (1 / rf.interpolate(frequency, impedance, point)).real

@@ -1,0 +1,32 @@
+* dorq_tank_lna top level
+
+.subckt dorq_tank_lna rf_p rf_n out_p out_n iref bank0 bank1 bank2 bank3 q0 q1 q2 q3 mode vdd vss params: ls=1.1n
+
+* pad estimates
+Cpad_p rf_p vss 100f
+Cpad_n rf_n vss 100f
+
+* input pair, source coils off chip
+Xinput rf_p rf_n source_p source_n out_p out_n vdd vss dorq_input_pair
+Xsource_p source_p vss coil_two_loss l={ls} q=8
+Xsource_n source_n vss coil_two_loss l={ls} q=8
+
+* tank coil, centre tap on vdd
+Xtank out_p out_n vdd coil_tank ldiff=2n k=0.6 q=8
+* 30 x 30 um: 1.8 pF holds the centre tap against the bond wire
+Xdecap vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
+* tank loading
+Xbank out_p out_n bank0 bank1 bank2 bank3 vdd vss dorq_cap_bank
+Xcross out_p out_n tail vss dorq_cross_pair
+Xdac tail dac_ref q0 q1 q2 q3 mode vdd vss dorq_tail_dac
+Xbias iref rf_p rf_n dac_ref vdd vss dorq_bias
+
+* estimated wire loads between blocks
+Cwire_out_p out_p vss 20f
+Cwire_out_n out_n vss 20f
+Cwire_tail tail vss 10f
+Cwire_dac_ref dac_ref vss 15f
+Cwire_rf_p rf_p vss 10f
+Cwire_rf_n rf_n vss 10f
+.ends dorq_tank_lna
