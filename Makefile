@@ -1,12 +1,46 @@
-PYTHON ?= .venv/bin/python
+SHELL := /bin/bash
+PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac tone tune kick power dac coils idle open_mode
+MAIN := build/signoff/dorq_tank_lna.sim.$(subst $() ,+,$(BENCHES))
 
-.PHONY: netlist
+.PHONY: all setup netlist benches test pytest signoff clean
+
+all: benches
+
+setup:
+	apt-get update -qq
+	apt-get install -y -qq --no-install-recommends make rsync > /dev/null
+	python3 -m venv .venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set undo_type memory' $<
 	@test -s $@
+
+# main benches at the typical corner, mismatch left out
+benches: netlist
+	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0
+	@cat $(MAIN)/spec/table.md
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  signoff run $$config -j $$(nproc) | tee build/signoff-$$(basename $$config .toml).log; \
+	  status=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build spec
