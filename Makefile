@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone tune kick power dac coils idle open_mode
 MAIN := build/signoff/dorq_tank_lna.sim.$(subst $() ,+,$(BENCHES))
 
-.PHONY: all setup netlist benches test pytest signoff clean
+.PHONY: all setup schematics netlist benches plots test pytest signoff clean
 
 all: benches
 
@@ -15,7 +15,10 @@ setup:
 	apt-get update -qq
 	apt-get install -y -qq --no-install-recommends make rsync > /dev/null
 	python3 -m venv .venv
-	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,plots]'
+
+schematics:
+	python3 xschem/typeout.py
 
 netlist: $(NETLISTS)
 
@@ -28,6 +31,11 @@ build/netlist/%.spice: xschem/%.sch
 benches: netlist
 	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0
 	@cat $(MAIN)/spec/table.md
+
+# plots of the typical corner for the README
+plots: netlist
+	signoff sim signoff/dorq_tank_lna.toml ac --corner tt --out build/plots
+	$(PYTHON) doc/plots.py build/plots/spec/ac/tt doc
 
 test: pytest signoff
 

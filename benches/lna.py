@@ -70,19 +70,21 @@ def resonance(frequency, impedance, what):
 
 
 def channel_trim():
-    """Bank code nearest 2.4 GHz in wide mode, then the Q code that the trim routine picks there."""
-    wide = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}) for code in range(16)])
-    centres = {code: resonance(*wide[code], f"wide mode, bank code {code}").f0 for code in wide}
-    bank = trim.pick_bank(centres, TARGET)
+    """The trim's codes, with the sweeps that fed it."""
+    wide_tank = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}) for code in range(16)])
+    wide = {code: resonance(*wide_tank[code], f"wide mode, bank code {code}") for code in wide_tank}
+    selective_tank, selective = {}, {}
 
-    selective = tank_sweeps("trim_q", [(code, {"mode": 1, "bank": bank, "qcode": code}) for code in range(16)])
-    resonances = {code: resonance(*selective[code], f"selective mode, q code {code}") for code in selective}
-    q_wide = resonance(*wide[bank], f"wide mode, bank code {bank}")
+    def selective_at(bank):
+        selective_tank.update(tank_sweeps("trim_q", [(code, {"mode": 1, "bank": bank, "qcode": code}) for code in range(16)]))
+        selective.update({code: resonance(*selective_tank[code], f"selective mode, q code {code}") for code in selective_tank})
+        return selective
+
     try:
-        q_code = trim.pick_q(q_wide.q, resonances)
+        bank, q_code = trim.choose_codes(wide, selective_at, TARGET)
     except MeasureError as error:
-        cli.fail(f"trim at bank code {bank}: {error}")
-    return bank, q_code, wide[bank], q_wide, selective, resonances
+        cli.fail(f"trim: {error}")
+    return bank, q_code, wide_tank[bank], wide[bank], selective_tank, selective
 
 
 def conductance_at(frequency, impedance, point):

@@ -5,7 +5,7 @@ from scipy.interpolate import CubicSpline
 from scipy.ndimage import uniform_filter1d
 from scipy.signal import hilbert
 
-from measure.errors import MeasureError
+from measure.errors import MeasureError, checked_record
 
 __all__ = ["envelope", "decay_ratio"]
 
@@ -15,12 +15,7 @@ MAX_GRID_POINTS = 1 << 22
 
 
 def _uniform(t, v, step=None):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 16:
-        raise MeasureError("transient record needs equal-length time and value arrays of at least 16 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("transient record holds non-finite values")
+    t, v = checked_record(t, v, float, 16, "transient record")
 
     # ngspice repeats a time point at some breakpoints, keep the last sample of each
     keep = np.append(np.diff(t) > 0, True)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.errors import MeasureError
+from measure.errors import MeasureError, checked_record
 
 __all__ = ["Resonance", "resonance"]
 
@@ -26,12 +26,7 @@ def resonance(freq, z) -> Resonance:
     q = f0 / (f_high - f_low). r_peak is the real part of z at f0, so a
     negative value marks a tank whose losses are overcompensated.
     """
-    freq = np.asarray(freq, dtype=float)
-    z = np.asarray(z, dtype=complex)
-    if freq.ndim != 1 or freq.shape != z.shape or len(freq) < 3:
-        raise MeasureError("resonance needs two equal-length sweeps of at least 3 points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z))):
-        raise MeasureError("tank sweep holds non-finite values")
+    freq, z = checked_record(freq, z, complex, 3, "tank sweep")
     if not np.all(np.diff(freq) > 0):
         raise MeasureError("tank sweep frequency does not rise monotonically")
 

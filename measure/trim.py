@@ -4,7 +4,7 @@ import math
 
 from measure.errors import MeasureError
 
-__all__ = ["pick_bank", "pick_q"]
+__all__ = ["pick_bank", "pick_q", "choose_codes"]
 
 
 def pick_bank(centres, target=2.4e9) -> int:
@@ -37,3 +37,13 @@ def pick_q(q_wide, selective, ratio=2.5) -> int:
         if selective[code].q >= ratio * q_wide:
             return code
     return stable[-1]
+
+
+def choose_codes(wide, selective_at, target=2.4e9, ratio=2.5):
+    """Bank code, then Q code at that bank: the channel trim.
+
+    `wide` maps each bank code to its wide-mode Resonance. `selective_at(bank)`
+    returns the selective-mode Resonance of every Q code at that bank code.
+    """
+    bank = pick_bank({code: resonance.f0 for code, resonance in wide.items()}, target)
+    return bank, pick_q(wide[bank].q, selective_at(bank), ratio)

@@ -2,7 +2,7 @@ import pytest
 
 from measure import MeasureError
 from measure.tank import Resonance
-from measure.trim import pick_bank, pick_q
+from measure.trim import choose_codes, pick_bank, pick_q
 
 
 def test_bank_nearest_rising():
@@ -67,3 +67,16 @@ def test_q_none_reaches_and_15_unstable():
 def test_q_all_unstable():
     with pytest.raises(MeasureError):
         pick_q(8.0, selective(lambda code: 11.5 + code, unstable=range(16)))
+
+
+def test_codes_come_from_the_picked_bank():
+    wide = {code: Resonance(f0=2.75e9 - 40e6 * code, q=7.0 + 0.1 * code, r_peak=200.0, z_peak=200.0) for code in range(16)}
+    asked = []
+
+    def selective_at(bank):
+        asked.append(bank)
+        return selective(lambda code: 7.0 + 0.1 * bank + 1.5 * code)
+
+    # bank 9 sits at 2.39 GHz with a wide Q of 7.9, so q 8 is the first to reach 2.5 times it
+    assert choose_codes(wide, selective_at) == (9, 8)
+    assert asked == [9]
