@@ -46,7 +46,7 @@ signoff: netlist
 	@for config in $(CONFIGS); do \
 	  signoff run $$config -j $$(nproc) | tee build/signoff-$$(basename $$config .toml).log; \
 	  status=$${PIPESTATUS[0]}; \
-	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
