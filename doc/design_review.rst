@@ -20,17 +20,17 @@ The plan was reviewed once before design work, against the specification and its
    * - DR2
      - At ff_cold (MIM cap low) code 15 reaches only 2.30 to 2.325 GHz, and at ss code 0 only 2.60 to 2.61 GHz.
      - Blocks tune_low and tune_high
-     - The typical band is 2.165 to 2.76 GHz, with the step counted with each switch's off-capacitance. The bank arithmetic is in the design notes.
+     - The typical band is 2.165 to 2.76 GHz, with the step counted with each switch's off-capacitance, and 0.4 pF of the code-0 capacitance is MOS, which does not follow the MIM corner. The bank arithmetic is in the design notes.
      - ``tune`` (rows tune_low, tune_high and tune_step, each mode)
    * - DR3
      - A 120 um MSB switch has 4.7 to 6.6 ohm on, a bank Q of 15 to 21 at ss_hot.
      - Removes tuning and gain margin
-     - The MSB switch is about 200 um, its off-capacitance counted in DR2.
+     - The MSB switch is 360 um, because Ron W in this kit's models is 0.90 to 1.15 kohm um. Its off-capacitance is counted in DR2, and the bank Q is about 29 at ss_hot.
      - ``tune`` and ``ac`` (wide-mode Q and gain at every corner)
    * - DR4
      - With a constant reference the pair's gm spreads by 1.45 to 1.6 from ss_hot to ff_cold, so r at ss_hot is 0.46 to 0.53 and q_ratio 1.85 to 2.1, with no stability margin at ff_cold.
      - Blocks q_ratio or stability
-     - A PTAT reference current. The pair is sized for r at q 15 of at most 0.82 at ff_cold and bank code 0.
+     - A PTAT reference current, and an 18 um pair in the middle of the window: r at q 15 and 2.4 GHz is 0.58 at ss_hot and 0.67 at ff_cold, and bank code 0 is kicked at every corner.
      - ``ac`` prints ``r_full`` at every corner, row q_ratio, ``kick``
    * - DR5
      - A decay of 0.03 at typical means r near 0.89, and the same design oscillates at ff_cold.

@@ -17,7 +17,7 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
 
 ## Results
 
-Schematic figures from `signoff run signoff/dorq_tank_lna.toml` (run by `make test`) on the xschem netlists with their estimated wire loads. No block is drawn yet, so none of these comes from an extracted layout, and the model is not built. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance.
+Schematic figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design, on the xschem netlists with their estimated wire loads. No block is drawn yet, so none of these comes from an extracted layout, and the model is not built. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -35,6 +35,10 @@ Schematic figures from `signoff run signoff/dorq_tank_lna.toml` (run by `make te
 | Supply power at q 15 (mW) | at most 18 at tt | 10.5 | | | |
 | r at q 15 and 2.4 GHz | | 0.62 | 0.64 | 0.58 | 0.67 |
 | Trimmed bank code, Q code | | 8, 14 | 5, 13 | 5, 15 | 11, 12 |
+| DAC full scale at q 15 (mA) | | 1.94 | 1.49 | 2.27 | 1.52 |
+| DAC steps, least and most (LSB) | | 0.991, 1.009 | 0.992, 1.008 | 0.984, 1.015 | 0.994, 1.006 |
+| Supply current with iref at zero (uA) | | 7.1 | 6.4 | 6.0 | 8.8 |
+| Tail current with the mode pin open (pA) | | 57 | 34 | 489 | 41 |
 
 The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The model's agreement row and the IIP3 stretch row are not measured yet. `signoff/pending` lists them with every other open item, and CI prints it.
 
@@ -86,4 +90,4 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 ## Cost
 
-Each ngspice run pays about 0.16 s to load the kit's models. One bench at one corner takes 0.7 s (`coils`) to 13.3 s (`tone`) on one core, as listed in the design notes. The whole `signoff run` took 8.7 CPU minutes, 112 s on 5 cores. A whole `.ci/run` on a clean clone took CI_WALL on this 8-core machine.
+Each ngspice run pays about 0.16 s to load the kit's models. One bench at one corner takes 0.7 s (`coils`) to 13.3 s (`tone`) on one core, as listed in the design notes. The whole `signoff run`, with its 48 mismatch samples of `kick`, took 8.7 CPU minutes, and 73 s on 8 cores. A whole `.ci/run` on a clean clone, set-up included, took 113 s on this 8-core machine.
