@@ -5,7 +5,6 @@ CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone tune kick power dac coils idle open_mode
-MAIN := build/signoff/dorq_tank_lna.sim.$(subst $() ,+,$(BENCHES))
 
 .PHONY: all setup schematics netlist benches plots test pytest signoff clean
 
@@ -13,7 +12,7 @@ all: benches
 
 setup:
 	apt-get update -qq
-	apt-get install -y -qq --no-install-recommends make rsync > /dev/null
+	apt-get install -y -qq --no-install-recommends make > /dev/null
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,plots]'
 
@@ -29,8 +28,8 @@ build/netlist/%.spice: xschem/%.sch
 
 # main benches at the typical corner, mismatch left out
 benches: netlist
-	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0
-	@cat $(MAIN)/spec/table.md
+	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0 --out build/benches
+	@cat build/benches/spec/table.md
 
 # plots of the typical corner for the README
 plots: netlist

@@ -4,11 +4,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, cli, raw, rf, tank, trim  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 SWEEP = "ac lin 2001 1.6g 3.6g"
 TARGET = 2.4e9
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -49,6 +49,7 @@ def read(name):
 
 
 def tank_impedance(plot):
+    """Scale and differential tank voltage of one plot (an impedance under a 1 A test current)."""
     return plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)")
 
 
