@@ -40,8 +40,7 @@ def main():
     figures["q_sel"] = resonances[q_code].q
     figures["bank_code"] = bank
     figures["q_code"] = q_code
-    for name, value in figures.items():
-        cli.figure(name, value)
+    cli.figures(figures)
 
 
 if __name__ == "__main__":

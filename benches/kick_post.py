@@ -9,12 +9,11 @@ def main():
     for code in (0, 15):
         time, tank = lna.tank_impedance(lna.read(f"kick_b{code}.raw"))
         try:
-            figures.append((code, decay.decay_ratio(time, tank, KICK_AT)))
+            ratio = decay.decay_ratio(time, tank, KICK_AT)
         except MeasureError as error:
             cli.fail(f"kick at bank code {code}: {error}")
-    for code, ratio in figures:
-        cli.figure(f"decay_b{code}", ratio)
-        cli.figure("decay", ratio)
+        figures += [(f"decay_b{code}", ratio), ("decay", ratio)]
+    cli.figures(figures)
 
 
 if __name__ == "__main__":

@@ -16,16 +16,16 @@ def main():
     params = {"emf_ac": 0, "itest_ac": 0, "tone_amp": f"{EMF_AMPLITUDE:.6g}", "tone_freq": f"{lna.TARGET:g}"}
     lna.simulate("tone", lna.deck("2.4 GHz tone at -40 dBm, each mode", params, control))
 
-    cli.figure("bank_code", bank)
-    cli.figure("q_code", q_code)
+    figures = [("bank_code", bank), ("q_code", q_code)]
     for mode in ("wide", "sel"):
         plot = lna.read(f"tone_{mode}.raw")
         time = plot.scale
         start = STOP - WINDOW
         output, _ = tone.fit_tone(time, plot.get("v(out_p)") - plot.get("v(out_n)"), lna.TARGET, start, STOP)
         source, _ = tone.fit_tone(time, plot.get("v(emf)"), lna.TARGET, start, STOP)
-        cli.figure(f"gain_{mode}_db", tone.tone_gain_db(output, source))
-        cli.figure("gain_db", tone.tone_gain_db(output, source))
+        gain = tone.tone_gain_db(output, source)
+        figures += [(f"gain_{mode}_db", gain), ("gain_db", gain)]
+    cli.figures(figures)
 
 
 if __name__ == "__main__":

@@ -30,10 +30,13 @@ def figure(name, value):
 def figures(values):
     """Print several figures, or none of them when any is not finite.
 
-    A bench script should collect its figures and hand them over here, so
-    that a bad input stops it before anything reaches stdout.
+    `values` is a mapping or a list of (name, value) pairs, since a bench may
+    print one name once per mode. A bench script should collect its figures
+    and hand them over here, so that a bad input stops it before anything
+    reaches stdout.
     """
-    numbers = {name: _checked(name, value) for name, value in values.items()}
-    for name, number in numbers.items():
+    pairs = values.items() if hasattr(values, "items") else values
+    numbers = [(name, _checked(name, value)) for name, value in pairs]
+    for name, number in numbers:
         print("%s = %.6g" % (name, number))
     sys.stdout.flush()

@@ -64,9 +64,13 @@ def envelope(t, v, step=None, carrier=None):
     grid, uniform = _uniform(t, v, step)
     if carrier is None:
         carrier = _carrier(grid, uniform)
+    return grid, _analytic_magnitude(grid, uniform, carrier)
+
+
+def _analytic_magnitude(grid, uniform, carrier):
     width = max(1, int(round(BASELINE_PERIODS / (carrier * (grid[1] - grid[0])))))
     baseline = uniform_filter1d(uniform, width, mode="nearest")
-    return grid, np.abs(hilbert(uniform - baseline))
+    return np.abs(hilbert(uniform - baseline))
 
 
 def decay_ratio(t, v, t_kick, early=5e-9, late=40e-9, margin=MARGIN, carrier=None):
@@ -88,11 +92,11 @@ def decay_ratio(t, v, t_kick, early=5e-9, late=40e-9, margin=MARGIN, carrier=Non
     if t[0] > t_kick:
         raise MeasureError(f"record starts at {t[0]:g} s, after the kick at {t_kick:g} s")
 
+    grid, uniform = _uniform(t, v)
     if carrier is None:
-        grid, uniform = _uniform(t, v)
         after = grid >= t_kick
         carrier = _carrier(grid[after], uniform[after])
-    grid, magnitude = envelope(t, v, carrier=carrier)
+    magnitude = _analytic_magnitude(grid, uniform, carrier)
     period = 1.0 / carrier
 
     def mean_over_period(centre):

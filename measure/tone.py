@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure.errors import MeasureError
+from measure.rf import gain_db
 
 __all__ = ["fit_tones", "fit_tone", "tone_gain_db"]
 
@@ -88,4 +89,4 @@ def fit_tone(t, v, freq, t_start, t_stop, harmonics=1):
 
 def tone_gain_db(amp_out_diff, amp_emf):
     """Gain from the available port amplitude (half the EMF) to the load."""
-    return 20.0 * np.log10(np.abs(amp_out_diff) / (np.abs(amp_emf) / 2.0))
+    return gain_db(amp_out_diff, amp_emf)

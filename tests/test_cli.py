@@ -25,3 +25,14 @@ def test_no_figure_when_one_is_bad(capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "nf_db" in captured.err
+
+
+def test_figures_keep_repeated_names_in_order(capsys):
+    figures([("gain_db", 17.5), ("gain_db", 24.25)])
+    assert capsys.readouterr().out == "gain_db = 17.5\ngain_db = 24.25\n"
+
+
+def test_no_figure_when_a_later_pair_is_bad(capsys):
+    with pytest.raises(SystemExit):
+        figures([("decay", 1e-5), ("decay", float("inf"))])
+    assert capsys.readouterr().out == ""
