@@ -90,4 +90,4 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 ## Cost
 
-Each ngspice run pays about 0.16 s to load the kit's models. One bench at one corner takes 0.7 s (`coils`) to 13.3 s (`tone`) on one core, as listed in the design notes. The whole `signoff run`, with its 48 mismatch samples of `kick`, took 8.7 CPU minutes, and 74 s on 8 cores. A whole `.ci/run` on a clean clone, set-up included, took 109 s on this 8-core machine.
+Each ngspice run pays about 0.16 s to load the kit's models. One bench at one corner takes 0.7 s (`coils`) to 13.3 s (`tone`) on one core, as listed in the design notes. The whole `signoff run`, with its 48 mismatch samples of `kick`, took 8.7 CPU minutes, and 77 s on 8 cores. A whole `.ci/run` on a clean clone, set-up included, took 109 s on this 8-core machine.
