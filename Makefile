@@ -3,10 +3,12 @@ PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/dorq_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac tone tune kick power dac coils idle open_mode
+BENCHES := ac tone tune kick power dac supply coils idle open_mode
 
-.PHONY: all setup schematics netlist benches plots test pytest signoff clean
+.PHONY: all setup schematics netlist layout benches plots two-tone test pytest signoff clean
 
 all: benches
 
@@ -16,8 +18,10 @@ setup:
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,plots]'
 
+# the bank and the dac are regular arrays, typed out by their own scripts
 schematics:
-	python3 xschem/typeout.py
+	python3 xschem/dorq_cap_bank.py
+	python3 xschem/dorq_tail_dac.py
 
 netlist: $(NETLISTS)
 
@@ -25,6 +29,15 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(@D) --tcl 'set undo_type memory' $<
 	@test -s $@
+
+layout: $(LAYOUTS)
+
+# magic writes into its working folder, so each script runs from build/layout
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@ $(@D)/$*.gds
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
+	@test -s $@ && test -s $(@D)/$*.gds || { tail -n 20 $(@D)/$*.log; exit 1; }
 
 # main benches at the typical corner, mismatch left out
 benches: netlist
@@ -36,12 +49,17 @@ plots: netlist
 	signoff sim signoff/dorq_tank_lna.toml ac --corner tt --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec/ac/tt doc
 
+# transistor two-tone at typical, outside the sign-off run, recorded in doc/two_tone.rst
+two-tone: netlist layout
+	TWO_TONE_JOBS=$$(nproc) signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt --samples 0 --out build/two_tone | tee build/two_tone.log
+	$(PYTHON) benches/two_tone_record.py build/two_tone/spec/two_tone/tt build/two_tone.log doc/two_tone.rst
+
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	  signoff run $$config -j $$(nproc) | tee build/signoff-$$(basename $$config .toml).log; \
 	  status=$${PIPESTATUS[0]}; \

@@ -7,6 +7,7 @@ PROBES = "v(out_p) v(out_n) v(emf) v(primary)"
 
 def main():
     bank, q_code, wide_tank, q_wide, selective_tank, resonances = lna.channel_trim()
+    top = lna.tank_sweeps("top", [("sel", {"mode": 1, "bank": 0, "qcode": 15}), ("wide", {"mode": 0, "bank": 0})])
 
     control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", "alterparam mode = 0", "reset",
                SPOT, f"write gain_wide.raw {PROBES}", "destroy all",
@@ -35,6 +36,10 @@ def main():
     figures["q_ratio"] = resonances[q_code].q / q_wide.q
     figures["q_ratio_q0"] = resonances[0].q / q_wide.q
     figures["r_full"] = 1 - g_full / g_wide
+
+    # r at q 15 where the tank loss is least, bank code 0 at its own centre
+    f_top = lna.resonance(*top["wide"], "wide mode, bank code 0").f0
+    figures["r_full_b0"] = 1 - lna.conductance_at(*top["sel"], f_top) / lna.conductance_at(*top["wide"], f_top)
     figures["f_centre_ghz"] = q_wide.f0 / 1e9
     figures["q_wide"] = q_wide.q
     figures["q_sel"] = resonances[q_code].q

@@ -7,6 +7,7 @@
 .param bank=8 qcode=15 mode=1
 .param emf_ac=1 itest_ac=0
 .param tone_amp=0 tone_freq=2.4g
+.param second_amp=0 second_freq=2.39g
 .param kick_amp=0 kick_at=2n kick_width=100p
 .param lg=10n
 .param iref_scale=1
@@ -23,7 +24,8 @@ Rbond vdd_bond vdd 0.2 noisy=0
 Vbench vdd_bench 0 {vdd}
 
 * balun, 100 ohm source at 290 K
-Vemf emf 0 dc 0 ac {emf_ac} sin(0 {tone_amp} {tone_freq})
+Vemf emf emf_second dc 0 ac {emf_ac} sin(0 {tone_amp} {tone_freq})
+Vemf_second emf_second 0 sin(0 {second_amp} {second_freq})
 Rsource emf primary 100 temp=16.85
 Ebalun port_p port_n primary 0 1
 Fbalun primary 0 Ebalun -1

@@ -19,12 +19,14 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def deck(title, params, control):
+def deck(title, params, control, options=None):
     lines = [f"* {title}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'benches' / 'fixture.spice'}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    if options:
+        lines.append(options)
     lines += [".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -13,8 +13,13 @@ Xsource_n source_n vss coil_two_loss l={ls} q=8
 
 * tank coil, centre tap on vdd
 Xtank out_p out_n vdd coil_tank ldiff=2n k=0.6 q=8
-* 30 x 30 um: 1.8 pF holds the centre tap against the bond wire
+* supply decoupling
+* 30 x 30 um: 1.8 pF at the centre tap
 Xdecap vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+* 25 pF of gate capacitance behind about 8 ohm puts the bond wire's resonance near 1.3 GHz
+* with a Q near 1; a 1.8 pF decap alone rang at 2.3 GHz inside the band
+Xdamp vdd decap_gate sky130_fd_pr__res_generic_po W=6 L=1
+Xdecap_mos vss decap_gate vss vss sky130_fd_pr__nfet_01v8 W=750 L=4 nf=150 ad=108.75 as=108.75 pd=793.5 ps=793.5 nrd=0 nrs=0 sa=0 sb=0 sd=0
 
 * tank loading
 Xbank out_p out_n bank0 bank1 bank2 bank3 vdd vss dorq_cap_bank

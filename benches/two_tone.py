@@ -1,0 +1,112 @@
+import json
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import lna
+from measure import MeasureError, cli, iip3, tone
+
+LOW, HIGH = 2.39e9, 2.40e9
+SETTLE = 20e-9
+WINDOW = 100e-9
+POWERS = {"wide": (-35, -30, -25), "sel": (-50, -45, -40)}
+COMPRESSION = {"wide": range(-30, 10, 2), "sel": range(-48, -14, 2)}
+SINGLE_STOP = 30e-9
+SINGLE_WINDOW = 10e-9
+LEVELS = {"wide": 0, "sel": 1}
+# weak products come out wrong at the default tolerances and step
+OPTIONS = ".options reltol=1e-4 vntol=10n"
+
+
+def emf_amplitude(power_dbm):
+    # available power from 100 ohm: emf amplitude sqrt(8 R P)
+    return math.sqrt(8 * 100.0 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def two_tone_deck(mode, bank, q_code):
+    control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", f"alterparam mode = {LEVELS[mode]}"]
+    for power in POWERS[mode]:
+        amplitude = f"{emf_amplitude(power):.6g}"
+        control += [f"alterparam tone_amp = {amplitude}", f"alterparam second_amp = {amplitude}", "reset",
+                    f"tran 2p {SETTLE + WINDOW:g} 0 2p", f"write two_tone_{mode}_{power}.raw v(out_p) v(out_n)",
+                    "destroy all"]
+    params = {"emf_ac": 0, "itest_ac": 0, "tone_freq": f"{HIGH:g}", "second_freq": f"{LOW:g}"}
+    return lna.deck(f"two tones at {LOW:g} and {HIGH:g} Hz, {mode} mode", params, [*control], OPTIONS)
+
+
+def compression_deck(mode, bank, q_code):
+    control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", f"alterparam mode = {LEVELS[mode]}"]
+    for power in COMPRESSION[mode]:
+        control += [f"alterparam tone_amp = {emf_amplitude(power):.6g}", "reset",
+                    f"tran 2p {SINGLE_STOP:g} 0 2p", f"write single_{mode}_{power}.raw v(out_p) v(out_n)",
+                    "destroy all"]
+    params = {"emf_ac": 0, "itest_ac": 0, "tone_freq": f"{HIGH:g}", "second_amp": 0}
+    return lna.deck(f"one tone at {HIGH:g} Hz over power, {mode} mode", params, control, OPTIONS)
+
+
+def output(name):
+    plot = lna.read(name)
+    return plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)")
+
+
+def intercepts(mode):
+    points = []
+    for power in POWERS[mode]:
+        time, voltage = output(f"two_tone_{mode}_{power}.raw")
+        freqs = [LOW, HIGH, 2 * LOW - HIGH, 2 * HIGH - LOW]
+        amplitudes = iip3.tone_amplitudes(time, voltage, freqs, SETTLE, SETTLE + WINDOW)
+        fundamental = iip3.power_dbm(min(amplitudes[:2]), 100.0)
+        product = iip3.power_dbm(max(amplitudes[2:]), 100.0)
+        points.append((power, fundamental, product, iip3.iip3_dbm(power, fundamental, product)))
+    powers, fundamentals, products, values = (np.array(column) for column in zip(*points))
+    return {"iip3_dbm": float(np.mean(values)),
+            "iip3_spread_db": float(np.ptp(values)),
+            "slope_fund": float(np.polyfit(powers, fundamentals, 1)[0]),
+            "slope_im3": float(np.polyfit(powers, products, 1)[0])}
+
+
+def compression(mode):
+    powers = np.array(COMPRESSION[mode], dtype=float)
+    gains = []
+    for power in COMPRESSION[mode]:
+        time, voltage = output(f"single_{mode}_{power}.raw")
+        amplitude, _ = tone.fit_tone(time, voltage, HIGH, SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
+        gains.append(tone.tone_gain_db(amplitude, emf_amplitude(power)))
+    drop = gains[0] - np.array(gains)
+    past = np.nonzero(drop >= 1.0)[0]
+    if len(past) == 0:
+        raise MeasureError(f"{mode} mode: gain fell by only {drop.max():.2f} dB up to {powers[-1]:g} dBm")
+    index = past[0]
+    if index == 0:
+        raise MeasureError(f"{mode} mode: gain is already compressed at {powers[0]:g} dBm")
+    share = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return {"p1db_dbm": float(powers[index - 1] + share * (powers[index] - powers[index - 1])),
+            "gain_small_db": float(gains[0])}
+
+
+def main():
+    bank, q_code, *_ = lna.channel_trim()
+    decks = []
+    for mode in LEVELS:
+        decks.append((f"two_tone_{mode}", two_tone_deck(mode, bank, q_code)))
+        decks.append((f"single_{mode}", compression_deck(mode, bank, q_code)))
+    workers = int(os.environ.get("TWO_TONE_JOBS", "1"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        list(pool.map(lambda item: lna.simulate(*item), decks))
+
+    figures = [("bank_code", bank), ("q_code", q_code)]
+    try:
+        for mode in LEVELS:
+            figures += [(f"{name}_{mode}", value) for name, value in intercepts(mode).items()]
+            figures += [(f"{name}_{mode}", value) for name, value in compression(mode).items()]
+    except MeasureError as error:
+        cli.fail(str(error))
+    cli.figures(figures)
+    (lna.folder() / "two_tone.json").write_text(json.dumps(
+        {"powers_dbm": POWERS, "tones_hz": [LOW, HIGH], "figures": dict(figures)}, indent=1))
+
+
+if __name__ == "__main__":
+    main()
