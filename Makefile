@@ -8,7 +8,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/dorq_*.t
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone tune kick power dac supply coils idle open_mode
 
-.PHONY: all setup schematics netlist layout benches plots two-tone test pytest signoff clean
+.PHONY: all setup schematics netlist layout benches plots two-tone crossings test pytest signoff clean
 
 all: benches
 
@@ -53,6 +53,11 @@ plots: netlist
 two-tone: netlist layout
 	TWO_TONE_JOBS=$$(nproc) signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt --samples 0 --out build/two_tone | tee build/two_tone.log
 	$(PYTHON) benches/two_tone_record.py build/two_tone/spec/two_tone/tt build/two_tone.log doc/two_tone.rst
+
+# each block's shortest benches at the crossings of the specification's ranges, outside the sign-off run,
+# recorded in doc/crossings_schematic.rst or doc/crossings_extracted.rst
+crossings: netlist layout
+	$(PYTHON) benches/crossings.py build/crossings
 
 test: pytest signoff
 

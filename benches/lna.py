@@ -27,6 +27,9 @@ def deck(title, params, control, options=None):
     lines += [f".param {name}={value}" for name, value in params.items()]
     if options:
         lines.append(options)
+    # a crossing's own value, which the fixture's default would otherwise hide
+    if "SIGNOFF_IREF_SCALE" in os.environ:
+        lines.append(f".param iref_scale={os.environ['SIGNOFF_IREF_SCALE']}")
     lines += [".control", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
