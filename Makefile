@@ -49,10 +49,11 @@ plots: netlist
 	signoff sim signoff/dorq_tank_lna.toml ac --corner tt --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec/ac/tt doc
 
-# transistor two-tone at typical, outside the sign-off run, recorded in doc/two_tone.rst
+# transistor two-tone at typical, outside the sign-off run, recorded in doc/two_tone_schematic.rst
+# or, once every drawn cell is extracted, doc/two_tone_extracted.rst
 two-tone: netlist layout
 	TWO_TONE_JOBS=$$(nproc) signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt --samples 0 --out build/two_tone | tee build/two_tone.log
-	$(PYTHON) benches/two_tone_record.py build/two_tone/spec/two_tone/tt build/two_tone.log doc/two_tone.rst
+	$(PYTHON) benches/two_tone_record.py build/two_tone/spec/two_tone/tt build/two_tone.log doc
 
 # each block's shortest benches at the crossings of the specification's ranges, outside the sign-off run,
 # recorded in doc/crossings_schematic.rst or doc/crossings_extracted.rst

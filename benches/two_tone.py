@@ -52,38 +52,28 @@ def output(name):
 
 
 def intercepts(mode):
-    points = []
-    for power in POWERS[mode]:
-        time, voltage = output(f"two_tone_{mode}_{power}.raw")
-        freqs = [LOW, HIGH, 2 * LOW - HIGH, 2 * HIGH - LOW]
-        amplitudes = iip3.tone_amplitudes(time, voltage, freqs, SETTLE, SETTLE + WINDOW)
-        fundamental = iip3.power_dbm(min(amplitudes[:2]), 100.0)
-        product = iip3.power_dbm(max(amplitudes[2:]), 100.0)
-        points.append((power, fundamental, product, iip3.iip3_dbm(power, fundamental, product)))
-    powers, fundamentals, products, values = (np.array(column) for column in zip(*points))
+    # the load resistance cancels in every difference taken here
+    levels = [iip3.two_tone_levels(*output(f"two_tone_{mode}_{power}.raw"), LOW, HIGH, SETTLE, SETTLE + WINDOW, 100.0)
+              for power in POWERS[mode]]
+    fundamentals, products = zip(*levels)
+    values = [iip3.iip3_dbm(power, *level) for power, level in zip(POWERS[mode], levels)]
     return {"iip3_dbm": float(np.mean(values)),
             "iip3_spread_db": float(np.ptp(values)),
-            "slope_fund": float(np.polyfit(powers, fundamentals, 1)[0]),
-            "slope_im3": float(np.polyfit(powers, products, 1)[0])}
+            "slope_fund": iip3.slope(POWERS[mode], fundamentals),
+            "slope_im3": iip3.slope(POWERS[mode], products)}
 
 
 def compression(mode):
-    powers = np.array(COMPRESSION[mode], dtype=float)
     gains = []
     for power in COMPRESSION[mode]:
         time, voltage = output(f"single_{mode}_{power}.raw")
         amplitude, _ = tone.fit_tone(time, voltage, HIGH, SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
         gains.append(tone.tone_gain_db(amplitude, emf_amplitude(power)))
-    drop = gains[0] - np.array(gains)
-    past = np.nonzero(drop >= 1.0)[0]
-    if len(past) == 0:
-        raise MeasureError(f"{mode} mode: gain fell by only {drop.max():.2f} dB up to {powers[-1]:g} dBm")
-    index = past[0]
-    if index == 0:
-        raise MeasureError(f"{mode} mode: gain is already compressed at {powers[0]:g} dBm")
-    share = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
-    return {"p1db_dbm": float(powers[index - 1] + share * (powers[index] - powers[index - 1])),
-            "gain_small_db": float(gains[0])}
+    try:
+        point = iip3.compression_point(list(COMPRESSION[mode]), gains)
+    except MeasureError as error:
+        raise MeasureError(f"{mode} mode: {error}") from None
+    return {"p1db_dbm": point, "gain_small_db": float(gains[0])}
 
 
 def main():

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODES = {"sel": "selective", "wide": "wide"}
+DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank")
 
 
 def stretch_limit():
@@ -14,7 +15,7 @@ def stretch_limit():
     return next(row["min"] for row in limits["spec"] if row["name"] == "iip3")
 
 
-def main(folder, log, record):
+def main(folder, log, documents):
     result = json.loads((Path(folder) / "two_tone.json").read_text())
     figures = result["figures"]
     source = next(line for line in Path(log).read_text().splitlines() if line.startswith("Not a sign-off"))
@@ -45,7 +46,9 @@ def main(folder, log, record):
                   f"     - {figures[f'gain_small_db_{mode}']:.1f}"]
     lines += ["", f"Against the specification's stretch row of {limit:g} dBm in selective mode: **{verdict}** "
               f"({selective:.1f} dBm). The stretch row itself is judged on the model.", ""]
-    Path(record).write_text("\n".join(lines))
+    said = source.split(";")[0]
+    kind = "schematic" if any(cell in said for cell in DRAWN) else "extracted"
+    (Path(documents) / f"two_tone_{kind}.rst").write_text("\n".join(lines))
 
 
 if __name__ == "__main__":

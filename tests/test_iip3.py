@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.iip3 import iip3_dbm, power_dbm, tone_amplitudes, two_tone_iip3
+from measure import MeasureError
+from measure.iip3 import compression_point, iip3_dbm, power_dbm, slope, tone_amplitudes, two_tone_iip3, two_tone_levels
 
 F1 = 2.40e9
 F2 = 2.41e9
@@ -71,3 +72,41 @@ def test_weaker_fundamental_is_taken(first, second):
 def test_iip3_formula():
     assert iip3_dbm(-30.0, -20.0, -80.0) == pytest.approx(0.0)
     assert power_dbm(math.sqrt(2.0 * 50.0 * 1e-3), 50.0) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compression_point_of_a_known_curve(order):
+    # gain flat to -30 dBm, then falling 0.5 dB per dB: the 1 dB point is -28 dBm
+    powers = np.arange(-40.0, -10.0, 2.0)
+    gains = 20.0 - 0.5 * np.clip(powers + 30.0, 0.0, None)
+    assert compression_point(powers[::order], gains[::order]) == pytest.approx(-28.0, abs=1e-9)
+    assert compression_point(powers, gains, drop_db=2.0) == pytest.approx(-26.0, abs=1e-9)
+
+
+def test_compression_point_needs_a_drop():
+    powers = np.arange(-40.0, -20.0, 2.0)
+    with pytest.raises(MeasureError, match="only"):
+        compression_point(powers, np.full_like(powers, 20.0))
+    with pytest.raises(MeasureError, match="positive"):
+        compression_point(powers, 20.0 - 2.0 * (powers + 40.0), drop_db=0.0)
+    with pytest.raises(MeasureError, match="repeats"):
+        compression_point([-40.0, -40.0, -30.0], [20.0, 20.0, 10.0])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slope_sign_and_size(order):
+    powers = np.array([-50.0, -45.0, -40.0])
+    assert slope(powers[::order], (3.0 * powers - 7.0)[::order]) == pytest.approx(3.0)
+    assert slope(powers[::order], (-powers)[::order]) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("f_first, f_second", [(F1, F2), (F2, F1)])
+def test_levels_of_the_cubic(f_first, f_second):
+    a1, a3 = 10.0, -1.0
+    amplitude = 0.02
+    t = uneven_time()
+    x = cosine(t, amplitude, F1) + cosine(t, amplitude, F2, 0.3)
+    fundamental, product = two_tone_levels(t, a1 * x + a3 * x**3, f_first, f_second, START, STOP, R)
+    # a1 A + (9/4) a3 A^3 at each fundamental, (3/4) a3 A^3 at each product
+    assert fundamental == pytest.approx(power_dbm(a1 * amplitude + 2.25 * a3 * amplitude**3, R), abs=1e-3)
+    assert product == pytest.approx(power_dbm(0.75 * abs(a3) * amplitude**3, R), abs=1e-3)

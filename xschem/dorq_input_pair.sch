@@ -12,8 +12,10 @@ N 460 -240 460 -60 {lab=vdd}
 N 460 -60 420 -60 {lab=vdd}
 N 20 -90 20 -160 {lab=out_p}
 N 380 -90 380 -160 {lab=out_n}
-N 20 -30 20 70 {lab=casc_p}
-N 380 -30 380 70 {lab=casc_n}
+N 20 -30 20 20 {lab=casc_p}
+N 20 20 20 70 {lab=casc_p}
+N 380 -30 380 20 {lab=casc_n}
+N 380 20 380 70 {lab=casc_n}
 N -200 100 -20 100 {lab=gate_p}
 N 420 100 600 100 {lab=gate_n}
 N 20 130 20 200 {lab=src_p}
@@ -37,6 +39,8 @@ C {devices/ipin.sym} 600 100 2 0 {name=p2 lab=gate_n}
 C {devices/iopin.sym} 20 200 1 0 {name=p3 lab=src_p}
 C {devices/iopin.sym} 380 200 1 0 {name=p4 lab=src_n}
 C {devices/iopin.sym} 200 320 1 0 {name=p8 lab=vss}
+C {devices/lab_wire.sym} 20 20 0 1 {name=l1 sig_type=std_logic lab=casc_p}
+C {devices/lab_wire.sym} 380 20 0 0 {name=l2 sig_type=std_logic lab=casc_n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M2P
 W=80
 L=0.15
