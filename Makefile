@@ -44,10 +44,14 @@ benches: netlist
 	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0 --out build/benches
 	@cat build/benches/spec/table.md
 
-# plots of the typical corner for the README
-plots: netlist
+# plots of the typical corner for the README, and a picture of each layout
+plots: netlist layout
 	signoff sim signoff/dorq_tank_lna.toml ac --corner tt --out build/plots
 	$(PYTHON) doc/plots.py build/plots/spec/ac/tt doc
+	for mag in $(LAYOUTS); do \
+	  cell=$$(basename $$mag .mag); \
+	  klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 # transistor two-tone at typical, outside the sign-off run, recorded in doc/two_tone_schematic.rst
 # or, once every drawn cell is extracted, doc/two_tone_extracted.rst

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 from sheet import Sheet
 
-UNIT_MIM = 8.75
+UNIT_MIM = 8.8
 SWITCH_WIDTH = 45
 SWITCH_FINGERS = 9
 FIXED_WIDTH = 20.0
-FIXED_LENGTH = 12.8
+FIXED_LENGTH = 10.6
 MOS_WIDTH = 190
 MOS_LENGTH = 0.5
 MOS_FINGERS = 38
@@ -21,8 +21,8 @@ FIRST = 520
 
 
 def fixed(sheet):
-    sheet.text(-880, -160, "code-0 capacitance, trimmed at integration", 0.3)
-    sheet.text(-880, -130, f"two {FIXED_WIDTH:g} x {FIXED_LENGTH:g} um halves, 1.04 pF at tt, "
+    sheet.text(-880, -160, "code-0 capacitance, re-centred on the extracted tank", 0.3)
+    sheet.text(-880, -130, f"two {FIXED_WIDTH:g} x {FIXED_LENGTH:g} um halves, 0.87 pF at tt, "
                "plates alternated for symmetry")
     for name, x, nets in (("Cfix_a", -840, ("out_p", "out_n")), ("Cfix_b", -700, ("out_n", "out_p"))):
         sheet.mim(name, x, 0, FIXED_WIDTH, FIXED_LENGTH)
@@ -103,7 +103,8 @@ def notes(sheet):
                "bank Q at code 0 stays near 600", 0.3)
     top = BITS - 1
     lines = [
-        f"{UNIT_MIM} um unit MIM: 69 fF differential step at tt, switch off-capacitance included",
+        f"{UNIT_MIM} um unit MIM: 71 fF differential step at tt with the schematic's off-capacitance, "
+        "less once extracted",
         "every bit repeats the same unit MIM and switch, so the edge terms scale with the weight too",
         f"{SWITCH_WIDTH} um unit switch, nf {SWITCH_FINGERS}: {2 ** top * SWITCH_WIDTH} um in bit {top} "
         "gives Q about 29 at ss_hot (Ron*W 1.15 kohm um there)",

@@ -9,12 +9,12 @@ C {devices/iopin.sym} -860 -260 0 0 {name=p1 lab=out_p}
 C {devices/iopin.sym} -860 -230 0 0 {name=p2 lab=out_n}
 C {devices/iopin.sym} -860 -200 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -860 -170 0 0 {name=p4 lab=vss}
-T {code-0 capacitance, trimmed at integration} -880 -160 0 0 0.3 0.3 {}
-T {two 20 x 12.8 um halves, 1.04 pF at tt, plates alternated for symmetry} -880 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -840 0 0 0 {name=Cfix_a model=cap_mim_m3_1 W=20.0 L=12.8 MF=1 spiceprefix=X}
+T {code-0 capacitance, re-centred on the extracted tank} -880 -160 0 0 0.3 0.3 {}
+T {two 20 x 10.6 um halves, 0.87 pF at tt, plates alternated for symmetry} -880 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -840 0 0 0 {name=Cfix_a model=cap_mim_m3_1 W=20.0 L=10.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -840 -30 2 0 {name=l5 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} -840 30 2 0 {name=l6 sig_type=std_logic lab=out_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -700 0 0 0 {name=Cfix_b model=cap_mim_m3_1 W=20.0 L=12.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 0 0 0 {name=Cfix_b model=cap_mim_m3_1 W=20.0 L=10.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -700 -30 2 0 {name=l7 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} -700 30 2 0 {name=l8 sig_type=std_logic lab=out_p}
 T {MOS share of the code-0 capacitance} -880 120 0 0 0.3 0.3 {}
@@ -56,7 +56,7 @@ N -640 210 -640 240 {lab=vss}
 N -640 240 -640 270 {lab=vss}
 C {devices/lab_pin.sym} -640 270 2 0 {name=l12 sig_type=std_logic lab=vss}
 T {bit 0} 60 -160 0 0 0.4 0.4 {}
-T {1 x 8.75 x 8.75 um per side, 1 x 45 um switch (45 um)} 160 -155 0 0 0.3 0.3 {}
+T {1 x 8.8 x 8.8 um per side, 1 x 45 um switch (45 um)} 160 -155 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -40 110 0 0 {name=p13 lab=bank0}
 N -40 110 60 110 {lab=bank0}
 N 60 110 60 30 {lab=bank0}
@@ -123,7 +123,7 @@ N 450 -15 450 55 {lab=a0}
 N 300 160 300 140 {lab=b0}
 N 300 140 450 140 {lab=b0}
 N 450 140 450 165 {lab=b0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 2 0 {name=Cp0_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 0 2 0 {name=Cp0_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 110 0 0 {name=Msw0_0
 W=45
 L=0.15
@@ -138,7 +138,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 220 0 0 {name=Cn0_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 220 0 0 {name=Cn0_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 110 2 0 {name=l21 sig_type=std_logic lab=vss}
 N 520 -30 520 -60 {lab=out_p}
 N 520 30 520 55 {lab=a0}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 600 -60 2 0 {name=l25 sig_type=std_logic lab=out_p}
 N 520 280 600 280 {lab=out_n}
 C {devices/lab_pin.sym} 600 280 2 0 {name=l26 sig_type=std_logic lab=out_n}
 T {bit 1} 60 340 0 0 0.4 0.4 {}
-T {2 x 8.75 x 8.75 um per side, 2 x 45 um switch (90 um)} 160 345 0 0 0.3 0.3 {}
+T {2 x 8.8 x 8.8 um per side, 2 x 45 um switch (90 um)} 160 345 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -40 610 0 0 {name=p27 lab=bank1}
 N -40 610 60 610 {lab=bank1}
 N 60 610 60 530 {lab=bank1}
@@ -224,7 +224,7 @@ N 450 485 450 555 {lab=a1}
 N 300 660 300 640 {lab=b1}
 N 300 640 450 640 {lab=b1}
 N 450 640 450 665 {lab=b1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 500 2 0 {name=Cp1_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 500 2 0 {name=Cp1_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 610 0 0 {name=Msw1_0
 W=45
 L=0.15
@@ -239,7 +239,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=Cn1_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 720 0 0 {name=Cn1_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 610 2 0 {name=l35 sig_type=std_logic lab=vss}
 N 520 470 520 440 {lab=out_p}
 N 520 530 520 555 {lab=a1}
@@ -248,7 +248,7 @@ N 520 640 520 665 {lab=b1}
 N 520 665 520 690 {lab=b1}
 N 520 750 520 780 {lab=out_n}
 N 480 610 480 625 {lab=bank1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 500 2 0 {name=Cp1_1 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 500 2 0 {name=Cp1_1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 610 0 0 {name=Msw1_1
 W=45
 L=0.15
@@ -263,7 +263,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 720 0 0 {name=Cn1_1 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 720 0 0 {name=Cn1_1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 610 2 0 {name=l36 sig_type=std_logic lab=vss}
 N 680 470 680 440 {lab=out_p}
 N 680 530 680 555 {lab=a1}
@@ -287,7 +287,7 @@ N 520 780 680 780 {lab=out_n}
 N 680 780 760 780 {lab=out_n}
 C {devices/lab_pin.sym} 760 780 2 0 {name=l41 sig_type=std_logic lab=out_n}
 T {bit 2} 60 840 0 0 0.4 0.4 {}
-T {4 x 8.75 x 8.75 um per side, 4 x 45 um switch (180 um)} 160 845 0 0 0.3 0.3 {}
+T {4 x 8.8 x 8.8 um per side, 4 x 45 um switch (180 um)} 160 845 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -40 1110 0 0 {name=p42 lab=bank2}
 N -40 1110 60 1110 {lab=bank2}
 N 60 1110 60 1030 {lab=bank2}
@@ -354,7 +354,7 @@ N 450 985 450 1055 {lab=a2}
 N 300 1160 300 1140 {lab=b2}
 N 300 1140 450 1140 {lab=b2}
 N 450 1140 450 1165 {lab=b2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1000 2 0 {name=Cp2_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1000 2 0 {name=Cp2_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1110 0 0 {name=Msw2_0
 W=45
 L=0.15
@@ -369,7 +369,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1220 0 0 {name=Cn2_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1220 0 0 {name=Cn2_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1110 2 0 {name=l50 sig_type=std_logic lab=vss}
 N 520 970 520 940 {lab=out_p}
 N 520 1030 520 1055 {lab=a2}
@@ -378,7 +378,7 @@ N 520 1140 520 1165 {lab=b2}
 N 520 1165 520 1190 {lab=b2}
 N 520 1250 520 1280 {lab=out_n}
 N 480 1110 480 1125 {lab=bank2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1000 2 0 {name=Cp2_1 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1000 2 0 {name=Cp2_1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1110 0 0 {name=Msw2_1
 W=45
 L=0.15
@@ -393,7 +393,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1220 0 0 {name=Cn2_1 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1220 0 0 {name=Cn2_1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 1110 2 0 {name=l51 sig_type=std_logic lab=vss}
 N 680 970 680 940 {lab=out_p}
 N 680 1030 680 1055 {lab=a2}
@@ -402,7 +402,7 @@ N 680 1140 680 1165 {lab=b2}
 N 680 1165 680 1190 {lab=b2}
 N 680 1250 680 1280 {lab=out_n}
 N 640 1110 640 1125 {lab=bank2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1000 2 0 {name=Cp2_2 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1000 2 0 {name=Cp2_2 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1110 0 0 {name=Msw2_2
 W=45
 L=0.15
@@ -417,7 +417,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1220 0 0 {name=Cn2_2 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1220 0 0 {name=Cn2_2 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1110 2 0 {name=l52 sig_type=std_logic lab=vss}
 N 840 970 840 940 {lab=out_p}
 N 840 1030 840 1055 {lab=a2}
@@ -426,7 +426,7 @@ N 840 1140 840 1165 {lab=b2}
 N 840 1165 840 1190 {lab=b2}
 N 840 1250 840 1280 {lab=out_n}
 N 800 1110 800 1125 {lab=bank2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 2 0 {name=Cp2_3 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 2 0 {name=Cp2_3 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1110 0 0 {name=Msw2_3
 W=45
 L=0.15
@@ -441,7 +441,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1220 0 0 {name=Cn2_3 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1220 0 0 {name=Cn2_3 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1110 2 0 {name=l53 sig_type=std_logic lab=vss}
 N 1000 970 1000 940 {lab=out_p}
 N 1000 1030 1000 1055 {lab=a2}
@@ -475,7 +475,7 @@ N 840 1280 1000 1280 {lab=out_n}
 N 1000 1280 1080 1280 {lab=out_n}
 C {devices/lab_pin.sym} 1080 1280 2 0 {name=l58 sig_type=std_logic lab=out_n}
 T {bit 3} 60 1340 0 0 0.4 0.4 {}
-T {8 x 8.75 x 8.75 um per side, 8 x 45 um switch (360 um)} 160 1345 0 0 0.3 0.3 {}
+T {8 x 8.8 x 8.8 um per side, 8 x 45 um switch (360 um)} 160 1345 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -40 1610 0 0 {name=p59 lab=bank3}
 N -40 1610 60 1610 {lab=bank3}
 N 60 1610 60 1530 {lab=bank3}
@@ -542,7 +542,7 @@ N 450 1485 450 1555 {lab=a3}
 N 300 1660 300 1640 {lab=b3}
 N 300 1640 450 1640 {lab=b3}
 N 450 1640 450 1665 {lab=b3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1500 2 0 {name=Cp3_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1500 2 0 {name=Cp3_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1610 0 0 {name=Msw3_0
 W=45
 L=0.15
@@ -557,7 +557,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1720 0 0 {name=Cn3_0 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1720 0 0 {name=Cn3_0 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1610 2 0 {name=l67 sig_type=std_logic lab=vss}
 N 520 1470 520 1440 {lab=out_p}
 N 520 1530 520 1555 {lab=a3}
@@ -566,7 +566,7 @@ N 520 1640 520 1665 {lab=b3}
 N 520 1665 520 1690 {lab=b3}
 N 520 1750 520 1780 {lab=out_n}
 N 480 1610 480 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1500 2 0 {name=Cp3_1 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1500 2 0 {name=Cp3_1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 660 1610 0 0 {name=Msw3_1
 W=45
 L=0.15
@@ -581,7 +581,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1720 0 0 {name=Cn3_1 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 1720 0 0 {name=Cn3_1 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 1610 2 0 {name=l68 sig_type=std_logic lab=vss}
 N 680 1470 680 1440 {lab=out_p}
 N 680 1530 680 1555 {lab=a3}
@@ -590,7 +590,7 @@ N 680 1640 680 1665 {lab=b3}
 N 680 1665 680 1690 {lab=b3}
 N 680 1750 680 1780 {lab=out_n}
 N 640 1610 640 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1500 2 0 {name=Cp3_2 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1500 2 0 {name=Cp3_2 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1610 0 0 {name=Msw3_2
 W=45
 L=0.15
@@ -605,7 +605,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1720 0 0 {name=Cn3_2 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1720 0 0 {name=Cn3_2 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1610 2 0 {name=l69 sig_type=std_logic lab=vss}
 N 840 1470 840 1440 {lab=out_p}
 N 840 1530 840 1555 {lab=a3}
@@ -614,7 +614,7 @@ N 840 1640 840 1665 {lab=b3}
 N 840 1665 840 1690 {lab=b3}
 N 840 1750 840 1780 {lab=out_n}
 N 800 1610 800 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 2 0 {name=Cp3_3 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1500 2 0 {name=Cp3_3 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1610 0 0 {name=Msw3_3
 W=45
 L=0.15
@@ -629,7 +629,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1720 0 0 {name=Cn3_3 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1720 0 0 {name=Cn3_3 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1610 2 0 {name=l70 sig_type=std_logic lab=vss}
 N 1000 1470 1000 1440 {lab=out_p}
 N 1000 1530 1000 1555 {lab=a3}
@@ -638,7 +638,7 @@ N 1000 1640 1000 1665 {lab=b3}
 N 1000 1665 1000 1690 {lab=b3}
 N 1000 1750 1000 1780 {lab=out_n}
 N 960 1610 960 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1500 2 0 {name=Cp3_4 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1500 2 0 {name=Cp3_4 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1610 0 0 {name=Msw3_4
 W=45
 L=0.15
@@ -653,7 +653,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1720 0 0 {name=Cn3_4 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1720 0 0 {name=Cn3_4 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 1610 2 0 {name=l71 sig_type=std_logic lab=vss}
 N 1160 1470 1160 1440 {lab=out_p}
 N 1160 1530 1160 1555 {lab=a3}
@@ -662,7 +662,7 @@ N 1160 1640 1160 1665 {lab=b3}
 N 1160 1665 1160 1690 {lab=b3}
 N 1160 1750 1160 1780 {lab=out_n}
 N 1120 1610 1120 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1500 2 0 {name=Cp3_5 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1500 2 0 {name=Cp3_5 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1610 0 0 {name=Msw3_5
 W=45
 L=0.15
@@ -677,7 +677,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1720 0 0 {name=Cn3_5 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1720 0 0 {name=Cn3_5 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1610 2 0 {name=l72 sig_type=std_logic lab=vss}
 N 1320 1470 1320 1440 {lab=out_p}
 N 1320 1530 1320 1555 {lab=a3}
@@ -686,7 +686,7 @@ N 1320 1640 1320 1665 {lab=b3}
 N 1320 1665 1320 1690 {lab=b3}
 N 1320 1750 1320 1780 {lab=out_n}
 N 1280 1610 1280 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1500 2 0 {name=Cp3_6 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1500 2 0 {name=Cp3_6 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1610 0 0 {name=Msw3_6
 W=45
 L=0.15
@@ -701,7 +701,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1720 0 0 {name=Cn3_6 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 1720 0 0 {name=Cn3_6 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 1610 2 0 {name=l73 sig_type=std_logic lab=vss}
 N 1480 1470 1480 1440 {lab=out_p}
 N 1480 1530 1480 1555 {lab=a3}
@@ -710,7 +710,7 @@ N 1480 1640 1480 1665 {lab=b3}
 N 1480 1665 1480 1690 {lab=b3}
 N 1480 1750 1480 1780 {lab=out_n}
 N 1440 1610 1440 1625 {lab=bank3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1500 2 0 {name=Cp3_7 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1500 2 0 {name=Cp3_7 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1620 1610 0 0 {name=Msw3_7
 W=45
 L=0.15
@@ -725,7 +725,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1720 0 0 {name=Cn3_7 model=cap_mim_m3_1 W=8.75 L=8.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1720 0 0 {name=Cn3_7 model=cap_mim_m3_1 W=8.8 L=8.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 1610 2 0 {name=l74 sig_type=std_logic lab=vss}
 N 1640 1470 1640 1440 {lab=out_p}
 N 1640 1530 1640 1555 {lab=a3}
@@ -780,7 +780,7 @@ N 1640 1780 1720 1780 {lab=out_n}
 C {devices/lab_pin.sym} 1720 1780 2 0 {name=l79 sig_type=std_logic lab=out_n}
 T {inverters 1 um / 0.5 um: they only hold a and b} 60 295 0 0 0.3 0.3 {}
 T {res_high_po 0.35 x 50 um, about 50 kohm: bank Q at code 0 stays near 600} 60 325 0 0 0.3 0.3 {}
-T {8.75 um unit MIM: 69 fF differential step at tt, switch off-capacitance included} 520 1830 0 0 0.3 0.3 {}
+T {8.8 um unit MIM: 71 fF differential step at tt with the schematic's off-capacitance, less once extracted} 520 1830 0 0 0.3 0.3 {}
 T {every bit repeats the same unit MIM and switch, so the edge terms scale with the weight too} 520 1860 0 0 0.3 0.3 {}
 T {45 um unit switch, nf 9: 360 um in bit 3 gives Q about 29 at ss_hot (Ron*W 1.15 kohm um there)} 520 1890 0 0 0.3 0.3 {}
 T {odd nf gives a and b the same junction area} 520 1920 0 0 0.3 0.3 {}
