@@ -1,4 +1,3 @@
-import csv
 import os
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings/crossings.toml"
 BENCHES = ["tune", "ac", "kick", "tone", "dac"]
+DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank")
 
 # name, corner, signoff's --at settings
 CROSSINGS = [
@@ -47,17 +47,19 @@ def run(index, corner, settings, out):
     return folder, done
 
 
+def netlist_kind(log):
+    """schematic while any drawn cell is simulated from its schematic, else extracted."""
+    said = next(line for line in log.splitlines() if line.startswith("Not a sign-off")).split(";")[0]
+    return "schematic" if any(cell in said for cell in DRAWN) else "extracted"
+
+
 def read(folder):
     """Worst value and status of each row, as signoff's table gives them."""
-    rows, netlists = {}, set()
-    with open(folder / "spec" / "values.csv") as handle:
-        for line in csv.DictReader(handle):
-            netlists.add(line["netlist"])
     names = {}
     for line in (folder / "spec" / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         names[cells[0]] = (cells[2], cells[7])
-    return names, netlists
+    return names
 
 
 def main(out):
@@ -77,8 +79,8 @@ def main(out):
         if not (folder / "spec" / "table.md").exists():
             failures.append(f"{name}: no table ({done.stdout.strip().splitlines()[-1:]})")
             continue
-        rows, kinds = read(folder)
-        netlists |= kinds
+        rows = read(folder)
+        netlists.add(netlist_kind(done.stdout))
         cells = [name]
         for row, _ in COLUMNS:
             cells.append(rows.get(abouts[row], ("not run", ""))[0])
@@ -87,10 +89,10 @@ def main(out):
             if not status.startswith("met") and "stretch" not in status:
                 misses.append(f"{name}: {about}, {worst} ({status})")
 
-    kind = " and ".join(sorted(netlists)) or "no netlist"
+    kind = " and ".join(sorted(netlists)) or "no"
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     lines = [f"Written by ``make crossings`` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC from commit ``{commit}``, "
-             f"on the {kind} netlists: ``signoff sim {CONFIG} {' '.join(BENCHES)}`` at each crossing, "
+             f"on the {kind} netlists of the drawn cells, with dorq_bias from its schematic: ``signoff sim {CONFIG} {' '.join(BENCHES)}`` at each crossing, "
              "mismatch left out. Each figure is the worst of the row over its modes and bank codes, as signoff's table gives it.",
              "", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing"]
     lines += [f"     - {heading}" for _, heading in COLUMNS]
@@ -104,7 +106,7 @@ def main(out):
         lines += ["Every row of the five benches was met at every crossing.", ""]
     if failures:
         lines += ["Crossings that gave no figures:", ""] + [f"* {failure}" for failure in failures] + [""]
-    record = ROOT / "doc" / f"crossings_{'_'.join(sorted(netlists)) or 'none'}.rst"
+    record = ROOT / "doc" / f"crossings_{'_and_'.join(sorted(netlists)) or 'none'}.rst"
     record.write_text("\n".join(lines))
     print("\n".join(lines))
     if failures:

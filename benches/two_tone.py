@@ -12,7 +12,7 @@ LOW, HIGH = 2.39e9, 2.40e9
 SETTLE = 20e-9
 WINDOW = 100e-9
 POWERS = {"wide": (-35, -30, -25), "sel": (-50, -45, -40)}
-COMPRESSION = {"wide": range(-30, 10, 2), "sel": range(-48, -14, 2)}
+COMPRESSION = {"wide": range(-24, 10, 3), "sel": range(-45, -12, 3)}
 SINGLE_STOP = 30e-9
 SINGLE_WINDOW = 10e-9
 LEVELS = {"wide": 0, "sel": 1}
@@ -25,25 +25,25 @@ def emf_amplitude(power_dbm):
     return math.sqrt(8 * 100.0 * 1e-3 * 10 ** (power_dbm / 10))
 
 
-def two_tone_deck(mode, bank, q_code):
-    control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", f"alterparam mode = {LEVELS[mode]}"]
-    for power in POWERS[mode]:
-        amplitude = f"{emf_amplitude(power):.6g}"
-        control += [f"alterparam tone_amp = {amplitude}", f"alterparam second_amp = {amplitude}", "reset",
-                    f"tran 2p {SETTLE + WINDOW:g} 0 2p", f"write two_tone_{mode}_{power}.raw v(out_p) v(out_n)",
-                    "destroy all"]
+def codes(mode, bank, q_code):
+    return [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", f"alterparam mode = {LEVELS[mode]}"]
+
+
+# one deck a power, so the runs spread over the cores
+def two_tone_deck(mode, power, bank, q_code):
+    amplitude = f"{emf_amplitude(power):.6g}"
     params = {"emf_ac": 0, "itest_ac": 0, "tone_freq": f"{HIGH:g}", "second_freq": f"{LOW:g}"}
-    return lna.deck(f"two tones at {LOW:g} and {HIGH:g} Hz, {mode} mode", params, [*control], OPTIONS)
+    control = [*codes(mode, bank, q_code), f"alterparam tone_amp = {amplitude}", f"alterparam second_amp = {amplitude}",
+               "reset", f"tran 2p {SETTLE + WINDOW:g} 0 2p", f"write two_tone_{mode}_{power}.raw v(out_p) v(out_n)"]
+    return lna.deck(f"two tones at {LOW:g} and {HIGH:g} Hz, {power} dBm each, {mode} mode", params, control, OPTIONS)
 
 
-def compression_deck(mode, bank, q_code):
-    control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", f"alterparam mode = {LEVELS[mode]}"]
-    for power in COMPRESSION[mode]:
-        control += [f"alterparam tone_amp = {emf_amplitude(power):.6g}", "reset",
-                    f"tran 2p {SINGLE_STOP:g} 0 2p", f"write single_{mode}_{power}.raw v(out_p) v(out_n)",
-                    "destroy all"]
+# the fundamental alone needs no tighter tolerance than the default
+def compression_deck(mode, power, bank, q_code):
     params = {"emf_ac": 0, "itest_ac": 0, "tone_freq": f"{HIGH:g}", "second_amp": 0}
-    return lna.deck(f"one tone at {HIGH:g} Hz over power, {mode} mode", params, control, OPTIONS)
+    control = [*codes(mode, bank, q_code), f"alterparam tone_amp = {emf_amplitude(power):.6g}", "reset",
+               f"tran 2p {SINGLE_STOP:g} 0 2p", f"write single_{mode}_{power}.raw v(out_p) v(out_n)"]
+    return lna.deck(f"one tone at {HIGH:g} Hz, {power} dBm, {mode} mode", params, control)
 
 
 def output(name):
@@ -80,8 +80,8 @@ def main():
     bank, q_code, *_ = lna.channel_trim()
     decks = []
     for mode in LEVELS:
-        decks.append((f"two_tone_{mode}", two_tone_deck(mode, bank, q_code)))
-        decks.append((f"single_{mode}", compression_deck(mode, bank, q_code)))
+        decks += [(f"two_tone_{mode}_{power}", two_tone_deck(mode, power, bank, q_code)) for power in POWERS[mode]]
+        decks += [(f"single_{mode}_{power}", compression_deck(mode, power, bank, q_code)) for power in COMPRESSION[mode]]
     workers = int(os.environ.get("TWO_TONE_JOBS", "1"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         list(pool.map(lambda item: lna.simulate(*item), decks))

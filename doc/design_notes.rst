@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the sizing arithmetic behind the first cut, every design failure met while it was built (its cause and its fix), and each attempt at a missed limit. Figures named "schematic" come from ngspice on the xschem netlists of the five leaf cells, with their estimated wire loads, through the top level and the test fixture. No block is drawn yet, so no figure here comes from an extracted layout or from the model.
+These notes keep the sizing arithmetic behind the design, every design failure met while it was built (its cause and its fix), and each attempt at a missed limit or target. A figure named "schematic" comes from ngspice on the xschem netlists of the leaf cells, through the top level and the test fixture. A figure named "extracted" comes from the same benches with the four drawn cells (input pair, cross pair, DAC and bank) replaced by their capacitance-only Magic extractions, as ``signoff run`` simulates them. dorq_bias stays a schematic with its estimated wire loads. No figure here comes from the model, which is not built yet.
 
 Tank and bank
 -------------
@@ -10,101 +10,253 @@ The tank coil is 2.0 nH differential (two halves of 0.625 nH coupled with k 0.6)
 
 For 2.165 to 2.76 GHz at typical the tank needs 1.663 pF differential at code 0 and 2.702 pF at code 15, so the bank swings about 1.04 pF in 15 steps. Each unit slice is a MIM of Cm per side, a switch and a MIM back. With the switch on it adds Cm/2. With the switch off its drain and source junctions (Cx to AC ground, about 22 fF for a 45 um unit) leave Cm Cx / (2 (Cm + Cx)). The step is therefore
 
-   step = (Cm/2) Cm / (Cm + Cx) = 79.2 fF x 158.4 / (158.4 + 22.4) = 69.4 fF
+   step = (Cm/2) Cm / (Cm + Cx)
 
-for the 8.75 x 8.75 um unit (158 fF at typical). Each bit is built from repeated units and repeated 45 um switches, so the binary ratios hold, edge terms included.
+which is 71 fF for the 8.8 x 8.8 um unit (162 fF at typical) with the schematic's junctions alone. Each bit is built from repeated units and repeated 45 um switches, so the binary ratios hold, edge terms included.
 
-The on-state Q of a bit is 1 / (w Ron Cm / 2), the same for every bit because Ron and Cm both scale with the weight. In this kit's models Ron W of nfet_01v8 at 1.8 V is 0.90 kohm um at typical and 1.15 kohm um at ss_hot. The MSB switch is 8 units (360 um), 3.2 ohm at ss_hot against the 92 ohm of its 722 fF series MIM, so Q is about 29 there. The deselected switch nodes are held at vdd through 50 kohm res_high_po from a local inverter, which loads the tank with about 33 kohm differential.
+The on-state Q of a bit is 1 / (w Ron Cm / 2), the same for every bit because Ron and Cm both scale with the weight. In this kit's models Ron W of nfet_01v8 at 1.8 V is 0.90 kohm um at typical and 1.15 kohm um at ss_hot. The MSB switch is 8 units (360 um), 3.2 ohm at ss_hot against the 92 ohm of its series MIM, so Q is about 29 there. The deselected switch nodes are held at vdd through 50 kohm res_high_po from a local inverter, which loads the tank with about 33 kohm differential.
 
-The code-0 capacitance is split between a fixed MIM (two 20 x 12.8 um halves, 1.04 pF at typical) and two nfet_01v8 MOS capacitors (190 x 0.5 um, gate on out_p and out_n, 0.8 pF each to vss in strong inversion). The MOS share does not follow the MIM corner. Its capacitance moved by less than 1% over the four corners in a block run, where the MIM moves by -11% (ff_cold) and +12% (ss). Its own Q at L 0.5 um is about 230.
+The code-0 capacitance is split between a fixed MIM (two 20 x 10.6 um halves, 0.87 pF at typical) and two nfet_01v8 MOS capacitors (190 x 0.5 um, gate on out_p and out_n, 0.8 pF each to vss in strong inversion). The MOS share does not follow the MIM corner. Its capacitance moved by less than 1% over the four corners in a block run, where the MIM moves by -11% (ff_cold) and +12% (ss). Its own Q at L 0.5 um is about 230.
 
-Tuning at the corners, run ``signoff run`` on the schematic, in GHz and MHz. Each corner gives two figures (wide, and selective at q 15), and the table shows the worse of the two.
+Extraction of the bank
+~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn bank put 199 fF more on the tank at code 0 than its schematic (1.790 against 1.591 pF differential at tt, from the bank's own ``cap_bank_swing`` bench) and swung 4% less (1.004 against 1.043 pF). Magic counts the metal4 strap over the metal3 bottom plate of every MIM, 49 fF directly between out_p and out_n (most of it on the fixed MIMs) and 9.2 fF a unit between each switch node and its tank net. The switch generator's interleaved drain and source strips couple a and b of each unit by about 7.9 fF, which adds to the switch's off-capacitance. With the drawn input pair, cross pair and bank the typical band fell from 2.152 to 2.766 GHz to 2.088 to 2.606 GHz, and ss_cold reached only 2.492 GHz, under the 2.6 GHz limit.
+
+The band was re-centred on the extracted tank in ``tune`` runs at the four corners (input pair, cross pair and bank extracted, the DAC still a schematic). Each row gives the worst of the two modes.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Lowest centre
-     - Highest centre
-     - Largest step
-   * - tt
-     - 2.157
-     - 2.738
-     - 55.7
-   * - ss_cold
-     - 2.049
-     - 2.628
-     - 56.2
-   * - ss_hot
-     - 2.051
-     - 2.631
-     - 56.3
-   * - ff_cold
-     - 2.272
-     - 2.852
-     - 55.0
+   * - Fixed MIM a half (um)
+     - Unit MIM (um)
+     - Highest centre, ss_cold (GHz)
+     - Lowest centre, ff_cold (GHz)
+     - Largest step, ss_hot (MHz)
+   * - 20 x 12.8
+     - 8.75
+     - 2.4917
+     - 2.2043
+     - 46.8
+   * - 20 x 10.0
+     - 9.0
+     - 2.6688
+     - 2.2694
+     - 61.1
+   * - 20 x 11.5
+     - 9.0
+     - 2.5680
+     - 2.2188
+     - 54.5
+   * - 20 x 10.5
+     - 8.9
+     - 2.6350
+     - 2.2638
+     - 57.4
+   * - 20 x 10.5
+     - 8.8
+     - 2.6361
+     - 2.2756
+     - 56.0
+   * - 20 x 10.8
+     - 8.8
+     - 2.6157
+     - 2.2651
+     - 54.8
+   * - 20 x 10.6
+     - 8.8
+     - 2.6293
+     - 2.2721
+     - 55.6
 
-The largest step is between codes 0 and 1, because the step grows as the cube of the frequency.
+The last row is the design: 29 MHz inside each band edge and 4.4 MHz under the step limit at the corners. The schematic's own band is now higher (it has no plate coupling), so schematic figures of the band no longer describe the drawn tank.
+
+Extracted wiring against the estimates it replaced, from ``signoff extract`` on each cell's configuration, per side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Extracted to vss (fF)
+     - Extracted, all wiring (fF)
+   * - out_p in the input pair
+     - 15
+     - 0.3
+     - 9.8 (7.4 to the cascode node)
+   * - out_p in the cross pair
+     - 10
+     - 2.2
+     - 10.1 (3.7 to out_n, 4.3 to tail)
+   * - out_p in the bank
+     - 15
+     - 77.6
+     - 270.5 (49 to out_n, 9.2 a unit to its switch node)
+   * - gate_p in the input pair
+     - 10
+     - 9.5
+     - 25.4
+   * - a3 and b3 in the bank
+     - 5
+     - 9.8 and 10.6
+     - 151.6 and 151.8 (68 to out_p or out_n, 63 between them)
+   * - tail in the DAC
+     - 15
+     - 9.2
+     - 40.2
+   * - sink_gate in the DAC
+     - 20
+     - 297.5
+     - 297.5 and more, about 55 fF of it the MIM's own plate overlap
+
+The wire loads between blocks (20 fF on each tank node, 10 fF on each rf pin, 10 fF on tail, 15 fF on dac_ref) stay in the top level.
 
 Input match
 -----------
 
-M1 is 250 um in 5 um fingers at L 0.15 um and 2.0 mA per half (Vgs 0.724 V, gm 28.1 mS, Cgs 235 fF, Cgd 61.5 fF, fT 15.1 GHz at typical). The estimate Re(Zin) = gm Ls / (Cgs + 2 Cgd + Cpad) gives 68 ohm with a 1.1 nH source coil. In simulation the pad sits in shunt at the gate rather than in series with Cgs, and one half gives 41 + j6 ohm at 2.4 GHz with the 10 nH gate coil. That is S11 of -17.8 dB at typical and -16.1 dB at ss_cold for the whole amplifier, so the first-cut coils were kept. A 1.4 nH source coil with 9.8 nH at the gate comes closer to 50 ohm, if more margin is wanted later.
+M1 is 250 um in 5 um fingers at L 0.15 um and 2.0 mA per half (Vgs 0.724 V, gm 28.1 mS, Cgs 235 fF, Cgd 61.5 fF, fT 15.1 GHz at typical). The estimate Re(Zin) = gm Ls / (Cgs + 2 Cgd + Cpad) gives 68 ohm with a 1.1 nH source coil. In simulation the pad sits in shunt at the gate rather than in series with Cgs, and one half gave 41 + j6 ohm at 2.4 GHz with the 10 nH gate coil on the schematic. The drawn pair adds 25 fF of wiring on each gate and 50 fF between each source and its cascode node, and S11 moved from -20.3 to -15.3 dB at typical and to -13.7 dB at ss_cold, extracted. The first-cut coils were kept.
 
 The cascode M2 is 80 um. In a width sweep it passes 98% of the signal current of a 250 um cascode with a third of its drain capacitance on the tank.
 
-Q window
---------
+Q window and linearity
+----------------------
 
-The cross pair is 18 um (nf 8) per side at L 0.15 um. With the PTAT tail, its conductance spreads by 1.25 to 1.31 from ss_hot to ff_cold for any width from 16 to 24 um, and 18 um sits in the middle of the window. ``ac`` prints r_full, the pair's negative conductance over the tank loss at q 15 and 2.4 GHz, taken from the tank conductance in wide mode and at q 15.
+The cross pair is 20 um (4 x 5 um) a side at L 0.3 um, fed by a DAC of 15 units of 230 uA at 27 C (3.4 mA at q 15). ``ac`` prints r_full, the pair's negative conductance over the tank loss at q 15 and 2.4 GHz, and r_full_b0, the same at bank code 0 and its own centre, where the tank loss is least. The kick row allows r up to about 0.93 at every code. The budget keeps r_full_b0 at most 0.82 at ff_cold and r_full at least 0.53 at ss_hot (Q ratio 2.13).
+
+In selective mode the pair's cubic term, not the input stage, sets the linearity. Its third-order term falls as the square of the overdrive, so the first cut's pair (18 um at L 0.15 um, 1.9 mA) was traded for about twice the overdrive at about 1.8 times the current. A DC sweep of the pair's differential current over plus and minus 0.2 V, fitted to fifth order, gave a third-order intercept of 1.07 V peak across the tank for the first cut and 2.48 V for the design, both at typical with an ideal tail at the full scale, 7.3 dB apart. The tail node then sits at 0.57 V at tt and 0.41 V at ss_hot. The attempts, all on the schematic:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Bank code
-     - Q code
-     - Wide Q
-     - Q ratio
-     - r_full
-     - Decay, worst of codes 0 and 15
-   * - tt
-     - 8
-     - 14
-     - 7.22
-     - 2.52
-     - 0.62
-     - 1.5e-5
-   * - ss_cold
-     - 5
-     - 13
-     - 7.41
-     - 2.50
-     - 0.64
-     - 2.2e-5
-   * - ss_hot
-     - 5
-     - 15
-     - 7.32
-     - 2.35
+   * - Pair, DAC full scale at tt
+     - r_full ss_hot
+     - r_full tt
+     - r_full_b0 ff_cold
+     - Selective IIP3 at tt
+     - Outcome
+   * - 18 um, L 0.15 um, 1.9 mA (first cut)
      - 0.58
-     - 5.0e-6
-   * - ff_cold
-     - 11
-     - 12
-     - 7.18
-     - 2.53
-     - 0.67
-     - 6.8e-5
+     - 0.62
+     - not printed then
+     - -20.2 dBm
+     - the starting point
+   * - 9 um, L 0.15 um, 3.7 mA
+     - 0.36
+     - 0.41
+     - not printed then
+     - not run
+     - Q ratio 1.55 at ss_hot: velocity saturation left gm at 0.65 of the square-law figure
+   * - 16 um, L 0.15 um, 3.8 mA
+     - 0.63
+     - 0.69
+     - 0.95
+     - not run
+     - r_full_b0 near oscillation at ff_cold: at this overdrive the pair's gm spreads 1.28 from ss_hot to ff_cold
+   * - 24 um, L 0.3 um, 3.45 mA
+     - 0.62
+     - 0.69
+     - 0.92
+     - -17.3 dBm (q 10)
+     - over the r budget at ff_cold
+   * - 32 um, L 0.3 um, 3.0 mA
+     - 0.75
+     - 0.82
+     - 1.08
+     - not run
+     - over the r budget
+   * - 20 um, L 0.3 um, 3.45 mA
+     - 0.53
+     - 0.59
+     - 0.80
+     - -13.0 dBm (q 15)
+     - the design
 
-Over 24 mismatch samples at tt and at ff_cold the worst decay was 8.4e-5 (ff_cold). The kick leaves 6 to 12 mV on the tank. At 40 ns the envelope is microvolts or less, and figures below about 1e-5 are set by the simulator's resolution rather than by the tank. They are only an upper bound.
+L 0.3 um spreads the pair's gm less over the corners than L 0.15 um at the same overdrive (a DC sweep gave 1.29 against 1.35 from ss_hot to ff_cold), and each width between 20 and 28 um at L 0.3 um put the ratio of r_full_b0 at ff_cold to r_full at ss_hot between 1.47 and 1.49, against the 1.49 that the budget allows. The window is therefore used to its edge, and the trim at tt takes q 15. The transistor two-tone of ``make two-tone`` is recorded below, on the schematic and on the extracted netlists.
+
+Supply decoupling
+-----------------
+
+The first cut had 1.8 pF of MIM at the centre tap. With the circuit's own capacitance it resonated with the 1 nH bond wire at 2.33 GHz, a 75 ohm peak inside the band (``supply`` bench, tt, bank 8, q 14, schematic). The top level now adds 25 pF of nfet_01v8 gate capacitance (750 um x 4 um, 150 fingers) behind a res_generic_po of 6 x 1 um, about 8 ohm, close to the bond wire's characteristic impedance with that capacitance (6.3 ohm). Sweeps of the resistor width gave at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Damping resistor, W (um) and about (ohm)
+     - Largest |Z| in 2.2 to 2.8 GHz (ohm)
+     - Peak (ohm) and where (GHz)
+     - Ring-down, peak from 1 ns on over the first peak
+   * - 4 (12)
+     - 11.0
+     - 11.3 at 1.86
+     - 0.002
+   * - 6 (8)
+     - 8.0
+     - 9.5 at 1.26
+     - 0.014
+   * - 12 (4)
+     - 4.9
+     - 12.0 at 0.97
+     - 0.165
+
+These sweeps ran on the schematic. The 8 ohm resistor takes the middle course, with a Q near 1 and no peak in the band. Over the four corners the band sees at most 9.0 ohm (ss_hot) and the ring-down stays below 0.042 (ff_cold), on the extracted netlists. The decoupling sits in the top level, outside the drawn core.
 
 Bias and DAC
 ------------
 
-iref flows into a long-channel diode (10 um x 1 um), which is the DAC reference. Its DAC units are 26 um x 1 um (13/5 of the reference, 130 uA at 27 C), one instance each, switched per bit by a 5 um per unit nfet, so every bit drops the same 25 to 46 mV. An L 1 um mirror of the reference feeds a pfet mirror (11:10) that sources 71 uA into the replica of M1. These are the only pfets outside the bank's inverters, because an nfet-only mirror cannot source current into a ground-referenced diode. The replica is 2 x 5 um (1:25 of M1), and its gate line, decoupled by a 1.27 pF MIM, reaches each gate through 23.8 kohm of res_high_po.
+iref flows into a long-channel diode (10 um x 1 um), which is the DAC reference. Its DAC units are 46 um x 1 um (23/5 of the reference, 230 uA at 27 C), one instance each, switched per bit by a 9 um per unit nfet, so every bit drops the same. An L 1 um mirror of the reference feeds a pfet mirror (11:10) that sources 71 uA into the replica of M1. These are the only pfets outside the bank's inverters, because an nfet-only mirror cannot source current into a ground-referenced diode. The replica is 2 x 5 um (1:25 of M1), and its gate line, decoupled by a 1.27 pF MIM, reaches each gate through 23.8 kohm of res_high_po.
 
-M1's current misses the PTAT target by -13% (ss_cold, 1.35 mA) to +19% (ff_cold, 1.84 mA). The replica diode sits at about 0.72 V drain voltage and M1 at 0.76 to 1.02 V under the cascode, and L 0.15 um devices are sensitive to it. A cascoded replica cannot follow, because M1's drain voltage is above its own Vgs at tt and ff. Gain and match hold at every corner with this spread, so it stays in the first cut.
+M1's current misses the PTAT target by -13% (ss_cold, 1.35 mA) to +19% (ff_cold, 1.84 mA). The replica diode sits at about 0.72 V drain voltage and M1 at 0.76 to 1.02 V under the cascode, and L 0.15 um devices are sensitive to it. A cascoded replica cannot follow, because M1's drain voltage is above its own Vgs at tt and ff. Gain and match hold at every corner with this spread.
+
+Drawn core
+----------
+
+Each drawn cell is one Magic script in ``layout/`` that places the kit's devices with ``magic::gencell_makecell`` and paints its own wires. ``make layout`` writes ``build/layout/CELL.mag`` and ``.gds``, and ``make plots`` draws each one into ``doc/CELL_layout.png``. Each cell has a configuration of its own (kind analog, corners tt, ss_hot and ff_cold), with the kit's KLayout DRC and Magic's, netgen LVS, capacitance-only extraction and one row on the cell alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Layout
+     - Area (um2)
+     - Own row, extracted
+   * - dorq_input_pair
+     - two mirror-image halves about the centre line, M2 above M1, substrate ring, cascode metal on half of each column
+     - 848
+     - gm of the weaker half at 2.0 mA: 25.9 (ss_hot) to 37.3 mS (ff_cold), bounds 23 to 42
+   * - dorq_cross_pair
+     - ABBA by pairs of fingers, dummies at both ends on their own diffusion, equal gate crossings
+     - 94
+     - negative conductance at a 2.0 mA tail: 2.06 (ss_hot) to 2.93 mS (ff_cold), bounds 1.8 to 3.3
+   * - dorq_tail_dac
+     - one line of 17 slots (15 units and two dummies) in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, gate line and MIM along one edge, switches in a column beside the sink buses
+     - 5918
+     - full scale at q 15: 2.71 (ff_cold) to 3.96 mA (ss_hot), bounds 2.45 to 4.4
+   * - dorq_cap_bank
+     - out_p half above and out_n half below the centre line, each unit's switch on the line between its two MIMs, resistors at the outer edges, MOS capacitors at one end and the fixed MIMs at the other
+     - 12388
+     - swing from code 0 to 15: 866 (ff_cold) to 1153 fF (ss_hot), bounds 835 to 1210
+
+The drawn cells add up to 19,248 um2. dorq_bias (schematic), the 25 pF decoupling and the coils are outside them.
+
+Crossings
+---------
+
+``make crossings`` runs ``tune``, ``ac``, ``kick``, ``tone`` and ``dac`` once at each crossing of the specification's ranges that CI does not run: ff at 85 C and 1.71 or 1.89 V, ss at -40 C and 1.89 V, tt at -40 and 85 C, ss transistors with low passives and ff transistors with high passives (each at -40 and 85 C), and iref 10% low and high at tt, ss_hot and ff_cold. It writes its table into ``doc/crossings_schematic.rst`` or ``doc/crossings_extracted.rst``.
+
+On the schematic:
+
+.. include:: crossings_schematic.rst
+
+On the extracted netlists, after the band was re-centred:
+
+.. include:: crossings_extracted.rst
+
+Transistor two-tone
+-------------------
+
+.. include:: two_tone_schematic.rst
+
+.. include:: two_tone_extracted.rst
 
 Bad inputs
 ----------
@@ -116,13 +268,13 @@ Both cases are benches of their own, each with a row of the project's own, at ev
 
    * - Case
      - Bench
-     - Typical, schematic
+     - Typical, extracted
    * - iref at zero, selective mode, q 15
      - ``idle``: IP supply current
      - 7.1 uA
    * - mode pin open, q 15
      - ``open_mode``: tail current into the cross pair
-     - 57 pA
+     - 88 pA
 
 With iref at zero the bias and the input pair draw only leakage (nA). The 7.1 uA is the 250 kohm load of the mode inverter in the DAC, which draws while mode is high. With the mode pin open, its 250 kohm pull-down keeps the sink gate line grounded.
 
@@ -136,29 +288,60 @@ Band too high at first integration
    The first whole-circuit ``tune`` run gave 2.23 to 2.92 GHz at typical, and a 66 MHz top step. Cause: the other blocks put less than the 250 fF assumed on the tank (the cascode is only 80 um). Fix: about 180 fF more fixed capacitance, which gave 2.154 to 2.758 GHz and 56 MHz.
 
 Band edges at the corners
-   With an all-MIM tank the whole capacitance moved with the MIM corner (-11% at ff_cold, +11.5% at ss). ss reached only 2.5995 GHz at code 0 in selective mode, under the 2.6 GHz limit, and ff_cold reached down to 2.2998 GHz. Fix: 0.4 pF of the code-0 capacitance moved to MOS capacitors, which do not follow the MIM corner. The corners then reach 2.628 GHz and 2.272 GHz, and the largest step fell from 58.2 to 55.0 MHz at ff_cold.
+   With an all-MIM tank the whole capacitance moved with the MIM corner (-11% at ff_cold, +11.5% at ss). ss reached only 2.5995 GHz at code 0 in selective mode, under the 2.6 GHz limit, and ff_cold reached down to 2.2998 GHz. Fix: 0.4 pF of the code-0 capacitance moved to MOS capacitors, which do not follow the MIM corner.
 
 Replica current per finger
    A single-finger replica ran 23% less current per finger than the 50-finger M1 in the kit's models, and M1 came out at 2.42 mA. Fix: a two-finger replica, whose current per finger matches M1's, at 1:25.
 
 Reference diode loop
-   iref and dac_ref are two ports of one node, so a device must sit between them. A resistor between the drain and gate of the reference diode put the DAC's 3 to 5 pF of gate capacitance inside the diode loop, and the loop rang. Fix: a 2.4 kohm res_high_po between the iref pin and the diode, outside the loop. It carries no DC current.
+   iref and dac_ref are two ports of one node, so a device must sit between them. A resistor between the drain and gate of the reference diode put the DAC's gate capacitance inside the diode loop, and the loop rang. Fix: a 2.4 kohm res_high_po between the iref pin and the diode, outside the loop. It carries no DC current.
 
 Mode pass switch starved
    With L 0.5 um the pass switch between dac_ref and the sink gate line had 37 mV of overdrive at ss_cold and 1.71 V (13 kohm). Fix: 4 um x 0.15 um, about 4 kohm.
 
+Supply resonance in the band
+   The 1.8 pF centre-tap MIM and the circuit's capacitance resonated with the bond wire at 2.33 GHz (75 ohm). Fix: 25 pF of MOS decoupling behind about 8 ohm (see Supply decoupling).
+
+Cross pair at twice the overdrive, L 0.15 um
+   A pair sized by square law for twice the overdrive (9 um) fell to r of 0.36 at ss_hot, and a 16 um pair reached 0.95 at ff_cold and bank code 0. Cause: velocity saturation, which lowers gm at high overdrive and widens its spread over the corners. Fix: L 0.3 um (see Q window and linearity).
+
+Band below its limit once the bank was drawn
+   With the drawn bank ss_cold reached only 2.492 GHz. Cause: metal4 over each MIM's bottom plate and the switch's interleaved strips, which the schematic had no estimate for. Fix: a smaller fixed MIM and a slightly larger unit MIM (see Extraction of the bank).
+
+Device generator with units set first
+   Setting ``units microns`` before ``magic::gencell_makecell`` made the generator draw overlapping fingers with contacts under their minimum width. Fix: every device is generated first and the units are set afterwards.
+
+Finger pitch hard-coded in a layout script
+   After the cross pair moved to L 0.3 um its script still used the 0.48 um finger pitch of L 0.15 um, and LVS failed. Fix: the scripts read the pitch from the generated cell's width.
+
+Metal1 minimum area at alternated gate contacts
+   At L 0.15 um the generator puts gate contacts alternately at the top and the bottom of a multi-finger device, and every bottom contact was a lone metal1 pad under the minimum area (KLayout m1.6, Magic met1.6) in the bank's switches, the DAC's switches and the bank's inverters. Fix: a metal1 strap across the bottom contacts, and wider pads on the inverters.
+
+Local interconnect gap at the input pair's tap ring
+   Magic reported li.3 where the centre tap column stopped 0.1 um short of the ring. Fix: the column runs across the ring strips.
+
+A procedure named port
+   A layout script's own Tcl procedure named ``port`` hid Magic's ``port`` command. Fix: it is named ``pin``.
+
+Folded resistors without end contacts
+   The resistor generator's ``snake 1`` option for the 250 um res_high_po gave a cell with no end-contact metal. Fix: ``nx 10`` segments of 25 um joined in series by metal1, which LVS merges back into one resistor.
+
+Devices without bottom contacts off their cell's centre
+   A device drawn with ``botc 0`` sits 0.155 um off its cell's centre. Fix: the DAC script takes pin positions from each placed cell's bounding box.
+
 Targets missed
 --------------
 
-These are the plan's typical targets, not limits of the specification.
+These are the plan's targets, not limits of the specification.
 
-* Steps under 50 MHz at typical. A 4-bit bank of equal capacitance steps gives 55.7 MHz between codes 0 and 1, because the step grows as the cube of the frequency. The specification's 60 MHz holds at every corner (worst 56.3 MHz).
-* Gain. It is 18.4 dB in wide mode and 25.8 dB in selective mode at typical, above the 16 dB planned. High gain costs IIP3, and the stretch row needs about 17 dB or less in selective mode. The trade is taken up with the model, which carries the IIP3 record.
-* Noise figure. It is 2.2 dB at typical and 2.6 dB at ss_hot, below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
+* Steps under 50 MHz at typical. The largest step at typical is 54 MHz, extracted, because the step grows as the cube of the frequency. The specification's 60 MHz holds at every corner.
+* Gain. It is 18.2 dB in wide mode and 25.4 dB in selective mode at typical, extracted, above the 16 dB planned.
+* Noise figure. It is 2.3 dB at typical and 2.8 dB at ss_hot, extracted, below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
+* Q ratio at ss_hot. The budget's 2.2 is missed with 2.19, extracted, because the Q window is used to its edge for linearity. The specification's 2.0 holds.
 
-No limit of the specification is missed on the schematic, so no attempt at a missed limit has been recorded yet.
+No limit of the specification is missed, so no attempt at a missed limit has been recorded. The attempts above were made for the stretch row's IIP3 and for the band after extraction.
 
 Simulation cost
 ---------------
 
-Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. One bench at one corner on one core takes, with signoff's own handling: ``ac`` 8.2 s (three ngspice runs, 32 tank sweeps for the trim), ``tone`` 13.3 s, ``kick`` 9.8 s (two 50 ns transients), ``tune`` 3.8 s, ``power`` 1.5 s, ``dac`` 1.3 s, ``idle`` 1.4 s, ``open_mode`` 1.0 s, ``coils`` 0.7 s. The whole ``signoff run``, with 48 mismatch samples of ``kick``, took 8.7 CPU minutes and 112 s on 5 cores.
+Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run: a ``kick`` run of two 50 ns transients took 40 to 60 s of CPU, against 9.8 s on the schematic.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, against the specification and its locked rows, by hand calculation and the kit's model files. The table keeps each serious finding, the fix that was made, and the bench or test that now covers it. Every bench named here runs in ``signoff run`` at every corner unless the row says otherwise.
+The plan was reviewed once before design work, against the specification and its locked rows, by hand calculation and the kit's model files, and again after the first cut had run in CI, on its netlists, benches and waveforms and on the plan's later stages. The table keeps each serious finding, the fix that was made, and the bench or test that now covers it. Every bench named here runs in ``signoff run`` at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -57,5 +57,46 @@ The plan was reviewed once before design work, against the specification and its
      - A fault passes unseen
      - The first cut has no bank-switched legs, so r rises with frequency and bank code 0 is the worst case.
      - ``kick`` at bank codes 0 and 15. A row on the tail current against the bank code comes with the legs, if they are ever added.
+
+   * - DR13
+     - An AC current into the IP's vdd behind the 1 nH bond wire, at tt, bank 8, q 14, meets 75 ohm at 2.29 GHz, a Q near 5, inside the band, where a common-mode current moves both cascode gates.
+     - Removes margin
+     - 25 pF of nfet_01v8 gate capacitance (750 um x 4 um) behind an 8 ohm res_generic_po sits beside the 1.8 pF MIM at the centre tap. The peak moves to 1.1 to 1.5 GHz at 9.3 to 10.2 ohm, the band sees at most 9.0 ohm, and the ring-down after a common-mode pulse falls below 0.04 of its peak within 1 ns.
+     - ``supply`` (rows supply_impedance and supply_ring)
+   * - DR14
+     - On the first cut's schematic the band edges had 28 MHz to spare and the step 3.7 MHz, and two crossings were tighter still; wiring on the switch nodes narrows each bit's swing.
+     - Blocks tune_low, tune_high or tune_step once drawn
+     - The bank's switch nodes are joined on short metal4 bridges at each unit. After extraction the fixed MIM went from 20 x 12.8 um to 20 x 10.6 um a half and the unit MIM from 8.75 to 8.8 um, which re-centred the band on the extracted tank. The crossing table is recorded on the schematic and on the extracted netlists.
+     - ``tune`` on the extracted bank (rows tune_low, tune_high, tune_step), ``make crossings``
+   * - DR15
+     - Every pin of every leaf schematic was joined by a label, and one generator held the sizes of all five cells.
+     - Style
+     - The input pair, the cross pair and the bias are drawn by hand with wires, each size and its reason beside its device. The bank and the DAC are typed out, wired, by scripts of their own beside their schematics. The generator of all five is gone.
+     - ``make netlist``, and the LVS of each drawn cell against these netlists
+   * - DR16
+     - The first cut's transistor two-tone at tt gives -20.2 dBm in selective mode, 5 dB short of the stretch row, because the cross pair's cubic term sets the selective-mode linearity.
+     - Removes the stretch row
+     - The cross pair is 20 um at L 0.3 um with a 3.4 mA DAC full scale (units 46 um x 1 um), about twice the first cut's overdrive. The transistor two-tone at tt gives -13.0 dBm in selective mode on the schematic within 13.1 mW, with r at q 15 at most 0.82 at ff_cold and bank code 0. The attempts are in the design notes.
+     - ``make two-tone`` (a record outside CI), ``ac`` (``r_full``, ``r_full_b0``, row q_ratio), ``kick`` with mismatch
+   * - DR17
+     - A model fitted on small-signal benches alone reads the IIP3 up to 20 dB high, and a signed agreement of -2.5 dB would pass a maximum of 1.0.
+     - A fault passes unseen
+     - The model's fit is to read a large-signal sweep of the pair's differential current, and the agreement is to be printed as a magnitude.
+     - Open: the model is not built yet
+   * - DR18
+     - Two benches for one locked bench name leave one loop row without a figure.
+     - Blocks loop_reset
+     - One ``loop`` bench is to run both the self-checking bench and the reset test.
+     - Open: the loop is not built yet
+   * - DR19
+     - With the loop's code bus reversed, the search holds code 12 where the onset is 9, and every locked row still passes.
+     - A fault passes unseen
+     - A bench at tt is to run the loop in Icarus against the model as the replica, with the bus wired by pin name.
+     - Open: the loop and the model are not built yet
+   * - DR20
+     - Bank-switched DAC legs would make the kick run all 16 bank codes, about 56 CPU minutes.
+     - Against the CI time budget
+     - No bank-switched legs are used. r rises with frequency, so bank code 0 at q 15 is the worst case, and ``ac`` prints it as ``r_full_b0``.
+     - ``kick`` at bank codes 0 and 15, ``ac`` (``r_full_b0``)
 
 The review also checked four smaller points. The per-run model loading cost was measured (see the README). The trim is one routine of the measurement package rather than a ``.control`` search. Power is taken from the IP's own supply source, with the mixer load and the reference on a second bench source. The mode pin, an open iref and headroom at ss_cold were held after checking, and the first two are shown by the ``open_mode`` and ``idle`` benches.

@@ -56,7 +56,7 @@ Main curves at typical (`make plots`, from the `ac` bench's trim sweeps, schemat
 | out_p, out_n | output | tank nodes, DC at vdd, drive the gates of the mixer switching pair |
 | iref | input | reference current sunk by the IP, 50 uA at 27 C and proportional to absolute temperature |
 | bank0 to bank3 | input | capacitor bank code, 1.8 V CMOS, code 15 is the lowest centre |
-| q0 to q3 | input | Q code, tail current of the cross-coupled pair, 130 uA a step at 27 C |
+| q0 to q3 | input | Q code, tail current of the cross-coupled pair, 230 uA a step at 27 C |
 | mode | input | 0 wide (tail off), 1 selective, an open pin is pulled down to wide |
 | vdd, vss | supply | 1.8 V, ground |
 
@@ -66,17 +66,19 @@ With iref at zero the circuit is idle. The source coils (1.1 nH, Q 8) and the ta
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells, typed out with their symbols by `xschem/typeout.py` (`make schematics`) |
-| `spice/dorq_tank_lna.spice` | the top level, hand-written: leaves, coils, pad estimates, centre-tap decoupling, wire loads |
+| `xschem/` | the five leaf cells and their symbols. The input pair, the cross pair and the bias are drawn by hand. The bank and the DAC are regular arrays, typed out by `xschem/dorq_cap_bank.py` and `xschem/dorq_tail_dac.py` (`make schematics`) |
+| `layout/` | one Magic script for each drawn cell (input pair, cross pair, DAC, bank), run by `make layout` into `build/layout/` |
+| `spice/dorq_tank_lna.spice` | the top level, hand-written: leaves, coils, pad estimates, supply decoupling, wire loads between blocks |
 | `spice/coils.spice` | two-loss coil models |
-| `benches/` | the test fixture and the benches that sign-off runs |
+| `benches/` | the test fixture, the benches that sign-off runs, the cells' own benches in `benches/cells/`, the two-tone and the crossing runs |
 | `measure/` | the Python measurement package: raw files, gain, S11, noise figure, tank centre and Q, kick decay, tone fits, IIP3 and the channel trim |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | design notes, the review table and the plots |
+| `signoff/` | the sign-off configuration of the whole amplifier, the locked limits, one configuration for each drawn cell, the corners of the crossing table (`signoff/crossings/`) and the list of open items |
+| `tests/` | the measurement package's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the review table, the two-tone and crossing records, and the plots |
 
 ## Tools
 
-The project needs ngspice 45, xschem with the kit's xschemrc, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and scikit-rf, and `signoff`, the sign-off command, which runs every bench over the corners and mismatch samples and holds each figure to the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items the run ends with SIGNOFF OPEN.
+The project needs ngspice 45, xschem with the kit's xschemrc, Magic, netgen and KLayout with the kit's set-up, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and scikit-rf, and `signoff`, the sign-off command. It runs every bench over the corners and mismatch samples, checks DRC and LVS of each drawn cell, simulates the extracted netlists, plants the faults of `tests/faults/` and holds each figure to the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items the run ends with SIGNOFF OPEN.
 
 Set-up, once on a new machine (installs the apt packages and a Python environment in `.venv`):
 
@@ -86,7 +88,7 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
     make test
 
-`make` alone runs the main benches at typical and prints their table.
+`make` alone runs the main benches at typical and prints their table. Three targets run outside the sign-off and write records into `doc/`: `make two-tone` (the transistor two-tone at typical, several minutes on the extracted netlists), `make crossings` (each block's shortest benches at the crossings of the specification's ranges) and `make plots` (the tank curves and a picture of each layout).
 
 ## Cost
 
