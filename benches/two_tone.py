@@ -1,6 +1,8 @@
 import json
 import math
 import os
+import subprocess
+from datetime import datetime, timezone
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -94,8 +96,10 @@ def main():
     except MeasureError as error:
         cli.fail(str(error))
     cli.figures(figures)
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=lna.ROOT, capture_output=True, text=True)
     (lna.folder() / "two_tone.json").write_text(json.dumps(
-        {"powers_dbm": POWERS, "tones_hz": [LOW, HIGH], "figures": dict(figures)}, indent=1))
+        {"powers_dbm": POWERS, "tones_hz": [LOW, HIGH], "figures": dict(figures), "commit": commit.stdout.strip(),
+         "finished": f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"}, indent=1))
 
 
 if __name__ == "__main__":

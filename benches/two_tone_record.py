@@ -1,8 +1,6 @@
 import json
-import subprocess
 import sys
 import tomllib
-from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,21 +17,22 @@ def main(folder, log, documents):
     result = json.loads((Path(folder) / "two_tone.json").read_text())
     figures = result["figures"]
     source = next(line for line in Path(log).read_text().splitlines() if line.startswith("Not a sign-off"))
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip()
     limit = stretch_limit()
     selective = figures["iip3_dbm_sel"]
     verdict = "pass" if selective >= limit else "fail"
     low, high = (value / 1e9 for value in result["tones_hz"])
 
-    lines = ["Transistor two-tone at typical", "==============================", "",
-             f"Written by ``make two-tone`` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC from commit "
-             f"``{commit}``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. "
+    said = source.split(";")[0]
+    kind = "schematic" if any(cell in said for cell in DRAWN) else "extracted"
+    title = {"schematic": "On the schematic", "extracted": "On the extracted netlists"}[kind]
+    lines = [title, "~" * len(title), "",
+             f"Written by ``make two-tone``, whose run finished on {result['finished']} from commit "
+             f"``{result['commit']}``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. "
              f"The run said: {source.removeprefix('Not a sign-off. ').split(';')[0]}.", "",
              f"Tones at {low:g} and {high:g} GHz, equal available power each, at the trim's codes "
              f"(bank {figures['bank_code']:g}, q {figures['q_code']:g}), reltol 1e-4, vntol 10 nV and a 2 ps step. "
              "The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger "
-             "third-order product. The compression point comes from one tone at 2.40 GHz.", "",
+             "third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Mode", "     - Powers (dBm a tone)", "     - IIP3 (dBm)", "     - Spread over powers (dB)",
              "     - Fundamental slope", "     - IM3 slope", "     - Input 1 dB compression (dBm)",
@@ -46,8 +45,6 @@ def main(folder, log, documents):
                   f"     - {figures[f'gain_small_db_{mode}']:.1f}"]
     lines += ["", f"Against the specification's stretch row of {limit:g} dBm in selective mode: **{verdict}** "
               f"({selective:.1f} dBm). The stretch row itself is judged on the model.", ""]
-    said = source.split(";")[0]
-    kind = "schematic" if any(cell in said for cell in DRAWN) else "extracted"
     (Path(documents) / f"two_tone_{kind}.rst").write_text("\n".join(lines))
 
 

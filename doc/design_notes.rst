@@ -182,7 +182,7 @@ The first cut had 1.8 pF of MIM at the centre tap. With the circuit's own capaci
    :header-rows: 1
 
    * - Damping resistor, W (um) and about (ohm)
-     - Largest |Z| in 2.2 to 2.8 GHz (ohm)
+     - Largest impedance in 2.2 to 2.8 GHz (ohm)
      - Peak (ohm) and where (GHz)
      - Ring-down, peak from 1 ns on over the first peak
    * - 4 (12)

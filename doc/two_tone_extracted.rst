@@ -1,9 +1,9 @@
-Transistor two-tone at typical
-==============================
+On the extracted netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Written by ``make two-tone`` on 2026-12-24 01:58 UTC from commit ``816e895``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. The run said: Schematic of dorq_bias.
 
-Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 8, q 15), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz.
+Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 8, q 15), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
 
 .. list-table::
    :header-rows: 1

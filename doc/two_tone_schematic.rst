@@ -1,5 +1,5 @@
-Transistor two-tone at typical
-==============================
+On the schematic
+~~~~~~~~~~~~~~~~
 
 Written by ``make two-tone`` on 2026-12-24 00:45 UTC from commit ``c760eab-dirty``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. The run said: Schematic of dorq_input_pair, dorq_cap_bank, dorq_cross_pair, dorq_tail_dac, dorq_bias.
 
