@@ -121,7 +121,7 @@ The cascode M2 is 80 um. In a width sweep it passes 98% of the signal current of
 Q window and linearity
 ----------------------
 
-The cross pair is 20 um (4 x 5 um) a side at L 0.3 um, fed by a DAC of 15 units of 230 uA at 27 C (3.4 mA at q 15). ``ac`` prints r_full, the pair's negative conductance over the tank loss at q 15 and 2.4 GHz, and r_full_b0, the same at bank code 0 and its own centre, where the tank loss is least. The kick row allows r up to about 0.93 at every code. The budget keeps r_full_b0 at most 0.82 at ff_cold and r_full at least 0.53 at ss_hot (Q ratio 2.13).
+The cross pair is 20 um (4 x 5 um) a side at L 0.3 um, fed by a DAC of 15 units of 230 uA at 27 C (3.4 mA at q 15). ``ac`` prints r_full, the pair's negative conductance over the tank loss at q 15 and 2.4 GHz, and r_full_b0, the same at bank code 0 and its own centre, where the tank loss is least. The kick row allows r up to about 0.93 at every code. The budget keeps r_full_b0 at most 0.82 at ff_cold and r_full at least 0.53 at ss_hot (Q ratio 2.13). In the CI run on the extracted netlists r_full_b0 was 0.818 at ff_cold and r_full 0.546 at ss_hot.
 
 In selective mode the pair's cubic term, not the input stage, sets the linearity. Its third-order term falls as the square of the overdrive, so the first cut's pair (18 um at L 0.15 um, 1.9 mA) was traded for about twice the overdrive at about 1.8 times the current. A DC sweep of the pair's differential current over plus and minus 0.2 V, fitted to fifth order, gave a third-order intercept of 1.07 V peak across the tank for the first cut and 2.48 V for the design, both at typical with an ideal tail at the full scale, 7.3 dB apart. The tail node then sits at 0.57 V at tt and 0.41 V at ss_hot. The attempts, all on the schematic:
 
@@ -171,7 +171,7 @@ In selective mode the pair's cubic term, not the input stage, sets the linearity
      - -13.0 dBm (q 15)
      - the design
 
-L 0.3 um spreads the pair's gm less over the corners than L 0.15 um at the same overdrive (a DC sweep gave 1.29 against 1.35 from ss_hot to ff_cold), and each width between 20 and 28 um at L 0.3 um put the ratio of r_full_b0 at ff_cold to r_full at ss_hot between 1.47 and 1.49, against the 1.49 that the budget allows. The window is therefore used to its edge, and the trim at tt takes q 15. The transistor two-tone of ``make two-tone`` is recorded below, on the schematic and on the extracted netlists.
+L 0.3 um spreads the pair's gm less over the corners than L 0.15 um at the same overdrive (a DC sweep gave 1.29 against 1.35 from ss_hot to ff_cold), and each width between 20 and 28 um at L 0.3 um put the ratio of r_full_b0 at ff_cold to r_full at ss_hot between 1.47 and 1.49, against the 1.49 that the budget allows. The window is therefore used to its edge, and the trim at tt takes q 15. The transistor two-tone of ``make two-tone`` is recorded below, on the schematic and on the extracted netlists. Over 24 mismatch samples at tt and at ff_cold the worst kick decay was 3.2e-4 (ff_cold, extracted, CI run), against the 0.1 allowed.
 
 Supply decoupling
 -----------------
@@ -198,7 +198,7 @@ The first cut had 1.8 pF of MIM at the centre tap. With the circuit's own capaci
      - 12.0 at 0.97
      - 0.165
 
-These sweeps ran on the schematic. The 8 ohm resistor takes the middle course, with a Q near 1 and no peak in the band. Over the four corners the band sees at most 9.0 ohm (ss_hot) and the ring-down stays below 0.042 (ff_cold), on the extracted netlists. The decoupling sits in the top level, outside the drawn core.
+These sweeps ran on the schematic. The 8 ohm resistor takes the middle course, with a Q near 1 and no peak in the band. Over the four corners the band sees at most 8.8 ohm (ss_hot) and the ring-down stays below 0.043 (ff_cold), on the extracted netlists in the CI run. The decoupling sits in the top level, outside the drawn core.
 
 Bias and DAC
 ------------
@@ -271,12 +271,12 @@ Both cases are benches of their own, each with a row of the project's own, at ev
      - Typical, extracted
    * - iref at zero, selective mode, q 15
      - ``idle``: IP supply current
-     - 7.1 uA
+     - 6.9 uA
    * - mode pin open, q 15
      - ``open_mode``: tail current into the cross pair
-     - 88 pA
+     - 553 pA
 
-With iref at zero the bias and the input pair draw only leakage (nA). The 7.1 uA is the 250 kohm load of the mode inverter in the DAC, which draws while mode is high. With the mode pin open, its 250 kohm pull-down keeps the sink gate line grounded.
+With iref at zero the bias and the input pair draw only leakage (nA). The 6.9 uA is the 250 kohm load of the mode inverter in the DAC, which draws while mode is high. With the mode pin open, its 250 kohm pull-down keeps the sink gate line grounded, and the drawn DAC's sinks leak 0.4 to 1.3 nA over the corners.
 
 Design failures
 ---------------
@@ -344,4 +344,4 @@ No limit of the specification is missed, so no attempt at a missed limit has bee
 Simulation cost
 ---------------
 
-Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run: a ``kick`` run of two 50 ns transients took 40 to 60 s of CPU, against 9.8 s on the schematic.
+Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run: a ``kick`` run of two 50 ns transients took 40 to 60 s of CPU, against 9.8 s on the schematic. On a clean clone the whole ``.ci/run`` took 15 min 44 s on 8 cores (111 CPU minutes), of which the amplifier's ``signoff run`` took 873 s and each drawn cell's configuration 10 to 20 s. ``make crossings`` took 22 minutes and ``make two-tone`` 11 minutes on 8 cores, extracted.

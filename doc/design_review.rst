@@ -61,7 +61,7 @@ The plan was reviewed once before design work, against the specification and its
    * - DR13
      - An AC current into the IP's vdd behind the 1 nH bond wire, at tt, bank 8, q 14, meets 75 ohm at 2.29 GHz, a Q near 5, inside the band, where a common-mode current moves both cascode gates.
      - Removes margin
-     - 25 pF of nfet_01v8 gate capacitance (750 um x 4 um) behind an 8 ohm res_generic_po sits beside the 1.8 pF MIM at the centre tap. The peak moves to 1.1 to 1.5 GHz at 9.3 to 10.2 ohm, the band sees at most 9.0 ohm, and the ring-down after a common-mode pulse falls below 0.04 of its peak within 1 ns.
+     - 25 pF of nfet_01v8 gate capacitance (750 um x 4 um) behind an 8 ohm res_generic_po sits beside the 1.8 pF MIM at the centre tap. The peak moves to 1.1 to 1.5 GHz at 9.3 to 10.2 ohm (schematic), the band sees at most 8.8 ohm and the ring-down after a common-mode pulse falls below 0.043 of its peak from 1 ns on, extracted.
      - ``supply`` (rows supply_impedance and supply_ring)
    * - DR14
      - On the first cut's schematic the band edges had 28 MHz to spare and the step 3.7 MHz, and two crossings were tighter still; wiring on the switch nodes narrows each bit's swing.
@@ -76,7 +76,7 @@ The plan was reviewed once before design work, against the specification and its
    * - DR16
      - The first cut's transistor two-tone at tt gives -20.2 dBm in selective mode, 5 dB short of the stretch row, because the cross pair's cubic term sets the selective-mode linearity.
      - Removes the stretch row
-     - The cross pair is 20 um at L 0.3 um with a 3.4 mA DAC full scale (units 46 um x 1 um), about twice the first cut's overdrive. The transistor two-tone at tt gives -13.0 dBm in selective mode on the schematic within 13.1 mW, with r at q 15 at most 0.82 at ff_cold and bank code 0. The attempts are in the design notes.
+     - The cross pair is 20 um at L 0.3 um with a 3.4 mA DAC full scale (units 46 um x 1 um), about twice the first cut's overdrive. The transistor two-tone at tt gives -13.0 dBm in selective mode on the schematic and -13.2 dBm extracted, within 13.2 mW, with r at q 15 of 0.818 at ff_cold and bank code 0, extracted. The attempts are in the design notes.
      - ``make two-tone`` (a record outside CI), ``ac`` (``r_full``, ``r_full_b0``, row q_ratio), ``kick`` with mismatch
    * - DR17
      - A model fitted on small-signal benches alone reads the IIP3 up to 20 dB high, and a signed agreement of -2.5 dB would pass a maximum of 1.0.

@@ -17,36 +17,58 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
 
 ## Results
 
-Schematic figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design, on the xschem netlists with their estimated wire loads. No block is drawn yet, so none of these comes from an extracted layout, and the model is not built. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance.
+Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 130be15. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. The model is not built. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 2.4 GHz, wide (dB) | at least 10 | 18.4 | 17.8 | 18.3 | 19.9 |
-| Gain at 2.4 GHz, selective (dB) | | 25.8 | 25.4 | 25.5 | 27.7 |
-| Tone gain, wide and selective (dB) | at least 10 | 18.4, 25.7 | 17.7, 25.2 | 18.3, 25.4 | 19.9, 27.4 |
-| Noise figure, selective (dB) | at most 5 | 2.22 | 2.06 | 2.61 | 1.60 |
-| S11, wide and selective (dB) | at most -8 | -17.8, -18.0 | -16.1, -16.4 | -18.6, -18.8 | -23.0, -18.1 |
-| Lowest bank centre (GHz) | at most 2.3 | 2.157 | 2.049 | 2.051 | 2.272 |
-| Highest bank centre (GHz) | at least 2.6 | 2.738 | 2.628 | 2.631 | 2.852 |
-| Largest adjacent step (MHz) | at most 60 | 55.7 | 56.2 | 56.3 | 55.0 |
-| Loaded Q ratio, selective over wide | at least 2 | 2.52 | 2.50 | 2.35 | 2.53 |
-| Kick decay at q 15, codes 0 and 15 | at most 0.1 | 1.5e-5 | 2.2e-5 | 5.0e-6 | 6.8e-5 |
-| Kick decay, 24 mismatch samples, codes 0 and 15 | at most 0.1 | 3.0e-6 to 1.7e-5 | | | 3.3e-6 to 8.4e-5 |
-| Supply power at q 15 (mW) | at most 18 at tt | 10.5 | | | |
-| r at q 15 and 2.4 GHz | | 0.62 | 0.64 | 0.58 | 0.67 |
-| Trimmed bank code, Q code | | 8, 14 | 5, 13 | 5, 15 | 11, 12 |
-| DAC full scale at q 15 (mA) | | 1.94 | 1.49 | 2.27 | 1.52 |
-| DAC steps, least and most (LSB) | | 0.991, 1.009 | 0.992, 1.008 | 0.984, 1.015 | 0.994, 1.006 |
-| Supply current with iref at zero (uA) | | 7.1 | 6.4 | 6.0 | 8.8 |
-| Tail current with the mode pin open (pA) | | 57 | 34 | 489 | 41 |
+| Gain at 2.4 GHz, wide (dB) | at least 10 | 18.2 | 17.4 | 18.0 | 19.8 |
+| Gain at 2.4 GHz, selective (dB) |  | 25.4 | 25.2 | 24.7 | 27.5 |
+| Tone gain, wide and selective (dB) | at least 10 | 18.2, 25.4 | 17.4, 25.1 | 18.0, 24.6 | 19.8, 27.4 |
+| Noise figure, selective (dB) | at most 5 | 2.31 | 2.20 | 2.75 | 1.61 |
+| S11, wide and selective (dB) | at most -8 | -15.3, -15.1 | -13.7, -13.5 | -15.7, -15.3 | -18.9, -15.4 |
+| Lowest bank centre (GHz) | at most 2.3 | 2.165 | 2.062 | 2.064 | 2.272 |
+| Highest bank centre (GHz) | at least 2.6 | 2.725 | 2.629 | 2.633 | 2.821 |
+| Largest adjacent step (MHz) | at most 60 | 54.0 | 55.5 | 55.6 | 52.4 |
+| Loaded Q ratio, selective over wide | at least 2 | 2.52 | 2.53 | 2.19 | 2.60 |
+| Kick decay at q 15, codes 0 and 15 | at most 0.1 | 8.7e-06 | 7.3e-05 | 5.6e-06 | 2.6e-04 |
+| Kick decay, 24 mismatch samples | at most 0.1 | 3.2e-06 to 9.8e-06 | | | 8.2e-06 to 3.2e-04 |
+| Supply power at q 15 (mW) | at most 18 at tt | 13.2 |  |  |  |
+| r at q 15, 2.4 GHz and bank code 0 |  | 0.61, 0.72 | 0.67, 0.75 | 0.55, 0.63 | 0.70, 0.82 |
+| Trimmed bank code, Q code |  | 8, 15 | 5, 11 | 5, 15 | 11, 10 |
+| DAC full scale at q 15 (mA) |  | 3.38 | 2.55 | 3.85 | 2.74 |
+| DAC steps, least and most (LSB) |  | 0.974, 1.026 | 0.981, 1.020 | 0.938, 1.046 | 0.984, 1.018 |
+| Supply impedance in the band (ohm), ring-down |  | 7.6, 0.019 | 8.1, 0.011 | 8.8, 0.006 | 6.6, 0.043 |
+| Supply current with iref at zero (uA) |  | 6.9 | 6.1 | 5.8 | 8.5 |
+| Tail current with the mode pin open (pA) |  | 553 | 447 | 1259 | 520 |
 
-The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The model's agreement row and the IIP3 stretch row are not measured yet. `signoff/pending` lists them with every other open item, and CI prints it.
+The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse (rows of the project's own). The model's agreement row, the IIP3 stretch row and the power-up loop's four rows are not measured yet. `signoff/pending` lists them with every other open item, and CI prints it.
 
-Main curves at typical (`make plots`, from the `ac` bench's trim sweeps, schematic):
+Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KLayout DRC and Magic's with no error, netgen LVS, extraction, and one row on the cell alone at tt, ss_hot and ff_cold. The two planted faults (`tests/faults/`) are caught: a cross-pair gate strapped to its own drain by that cell's LVS, and a DAC bit built one unit short by the row dac_step_min.
+
+| Cell | Area (um2, signoff) | Own row, extracted, over its corners |
+|---|---|---|
+| dorq_input_pair | 848 | gm of the weaker half at 2.0 mA, 25.9 to 37.3 mS |
+| dorq_cross_pair | 94 | negative conductance at a 2.0 mA tail, 2.06 to 2.93 mS |
+| dorq_tail_dac | 5918 | full-scale current at q 15, 2.71 to 3.96 mA |
+| dorq_cap_bank | 12388 | capacitance swing from code 0 to 15, 866 to 1153 fF |
+
+Outside CI, `make two-tone` recorded the transistor two-tone at typical and `make crossings` the crossing table, each on the schematic and on the extracted netlists (`doc/two_tone_*.rst`, `doc/crossings_*.rst`). Extracted, the selective-mode IIP3 is -13.2 dBm and the input 1 dB compression -20.2 dBm (wide mode +2.9 and -1.6 dBm), which passes the stretch row's -15 dBm on the transistors. Every row of `tune`, `ac`, `kick`, `tone` and `dac` was met at every crossing, the band edges at least 18 MHz inside their limits and the step 2.6 MHz under its limit.
+
+Main curves at typical (`make plots`, from the `ac` bench's trim sweeps, extracted):
 
 ![Tank impedance over the bank codes](doc/tank_bank_codes.png)
 
 ![Tank impedance over the Q codes at the trimmed bank code](doc/tank_q_codes.png)
+
+Layouts (`make plots`): input pair, cross pair, tail DAC and capacitor bank.
+
+![dorq_input_pair](doc/dorq_input_pair_layout.png)
+
+![dorq_cross_pair](doc/dorq_cross_pair_layout.png)
+
+![dorq_tail_dac](doc/dorq_tail_dac_layout.png)
+
+![dorq_cap_bank](doc/dorq_cap_bank_layout.png)
 
 ## Ports
 
@@ -92,4 +114,4 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 ## Cost
 
-Each ngspice run pays about 0.16 s to load the kit's models. One bench at one corner takes 0.7 s (`coils`) to 13.3 s (`tone`) on one core, as listed in the design notes. The whole `signoff run`, with its 48 mismatch samples of `kick`, took 8.7 CPU minutes, and 77 s on 8 cores. A whole `.ci/run` on a clean clone, set-up included, took 109 s on this 8-core machine.
+Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run (a `kick` run takes 40 to 60 s of CPU). The whole `signoff run` of the amplifier, with its 48 mismatch samples of `kick`, took 873 s on 8 cores, and each drawn cell's configuration 10 to 20 s. A whole `.ci/run` on a clean clone, set-up included, took 15 min 44 s (111 CPU minutes) on this 8-core machine. `make crossings` took 22 minutes and `make two-tone` 11 minutes on 8 cores, extracted.
