@@ -6,10 +6,11 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import lna
+
+ROOT = lna.ROOT
 CONFIG = "signoff/crossings/crossings.toml"
 BENCHES = ["tune", "ac", "kick", "tone", "dac"]
-DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank")
 
 # name, corner, signoff's --at settings
 CROSSINGS = [
@@ -47,12 +48,6 @@ def run(index, corner, settings, out):
     return folder, done
 
 
-def netlist_kind(log):
-    """schematic while any drawn cell is simulated from its schematic, else extracted."""
-    said = next(line for line in log.splitlines() if line.startswith("Not a sign-off")).split(";")[0]
-    return "schematic" if any(cell in said for cell in DRAWN) else "extracted"
-
-
 def read(folder):
     """Worst value and status of each row, as signoff's table gives them."""
     names = {}
@@ -80,7 +75,7 @@ def main(out):
             failures.append(f"{name}: no table ({done.stdout.strip().splitlines()[-1:]})")
             continue
         rows = read(folder)
-        netlists.add(netlist_kind(done.stdout))
+        netlists.add(lna.netlist_kind(done.stdout))
         cells = [name]
         for row, _ in COLUMNS:
             cells.append(rows.get(abouts[row], ("not run", ""))[0])
@@ -90,8 +85,7 @@ def main(out):
                 misses.append(f"{name}: {about}, {worst} ({status})")
 
     kind = " and ".join(sorted(netlists)) or "no"
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    lines = [f"Written by ``make crossings`` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC from commit ``{commit}``, "
+    lines = [f"Written by ``make crossings`` on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC from commit ``{lna.commit()}``, "
              f"on the {kind} netlists of the drawn cells, with dorq_bias from its schematic: ``signoff sim {CONFIG} {' '.join(BENCHES)}`` at each crossing, "
              "mismatch left out. Each figure is the worst of the row over its modes and bank codes, as signoff's table gives it.",
              "", ".. list-table::", "   :header-rows: 1", "", "   * - Crossing"]

@@ -11,6 +11,7 @@ from measure import MeasureError, cli, raw, rf, tank, trim  # noqa: E402
 
 SWEEP = "ac lin 2001 1.6g 3.6g"
 TARGET = 2.4e9
+DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"could not find a valid modelname|unable to open", re.I | re.M)
 
@@ -95,3 +96,14 @@ def channel_trim():
 
 def conductance_at(frequency, impedance, point):
     return (1 / rf.interpolate(frequency, impedance, point)).real
+
+
+def commit():
+    """The checkout's commit as git describes it, with -dirty for uncommitted changes."""
+    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def netlist_kind(log):
+    """What signoff sim simulated, from its closing line: schematic while any drawn cell is, else extracted."""
+    said = next(line for line in log.splitlines() if line.startswith("Not a sign-off")).split(";")[0]
+    return "schematic" if any(cell in said for cell in DRAWN) else "extracted"

@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import subprocess
 from datetime import datetime, timezone
 from concurrent.futures import ThreadPoolExecutor
 
@@ -96,9 +95,8 @@ def main():
     except MeasureError as error:
         cli.fail(str(error))
     cli.figures(figures)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=lna.ROOT, capture_output=True, text=True)
     (lna.folder() / "two_tone.json").write_text(json.dumps(
-        {"powers_dbm": POWERS, "tones_hz": [LOW, HIGH], "figures": dict(figures), "commit": commit.stdout.strip(),
+        {"powers_dbm": POWERS, "tones_hz": [LOW, HIGH], "figures": dict(figures), "commit": lna.commit(),
          "finished": f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"}, indent=1))
 
 

@@ -3,27 +3,27 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+import lna
+
 MODES = {"sel": "selective", "wide": "wide"}
-DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank")
 
 
 def stretch_limit():
-    limits = tomllib.loads((ROOT / "signoff" / "dorq_tank_lna.limits.toml").read_text())
+    limits = tomllib.loads((lna.ROOT / "signoff" / "dorq_tank_lna.limits.toml").read_text())
     return next(row["min"] for row in limits["spec"] if row["name"] == "iip3")
 
 
 def main(folder, log, documents):
     result = json.loads((Path(folder) / "two_tone.json").read_text())
     figures = result["figures"]
-    source = next(line for line in Path(log).read_text().splitlines() if line.startswith("Not a sign-off"))
+    text = Path(log).read_text()
+    source = next(line for line in text.splitlines() if line.startswith("Not a sign-off"))
     limit = stretch_limit()
     selective = figures["iip3_dbm_sel"]
     verdict = "pass" if selective >= limit else "fail"
     low, high = (value / 1e9 for value in result["tones_hz"])
 
-    said = source.split(";")[0]
-    kind = "schematic" if any(cell in said for cell in DRAWN) else "extracted"
+    kind = lna.netlist_kind(text)
     title = {"schematic": "On the schematic", "extracted": "On the extracted netlists"}[kind]
     lines = [title, "~" * len(title), "",
              f"Written by ``make two-tone``, whose run finished on {result['finished']} from commit "
