@@ -5,10 +5,11 @@ CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/dorq_*.tcl))
+MODEL := build/model/dorq_tank_lna.osdi build/model/dorq_replica_detector.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone tune kick power dac supply coils idle open_mode
 
-.PHONY: all setup schematics netlist layout benches plots two-tone crossings test pytest signoff clean
+.PHONY: all setup schematics netlist layout model benches plots two-tone crossings test pytest signoff clean
 
 all: benches
 
@@ -39,6 +40,12 @@ build/layout/%.mag: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ && test -s $(@D)/$*.gds || { tail -n 20 $(@D)/$*.log; exit 1; }
 
+model: $(MODEL)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # main benches at the typical corner, mismatch left out
 benches: netlist
 	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0 --out build/benches
@@ -46,8 +53,8 @@ benches: netlist
 
 # plots of the typical corner for the README, and a picture of each layout
 plots: netlist layout
-	signoff sim signoff/dorq_tank_lna.toml ac --corner tt --out build/plots
-	$(PYTHON) doc/plots.py build/plots/spec/ac/tt doc
+	signoff sim signoff/dorq_tank_lna.toml ac gain_codes --corner tt --out build/plots
+	$(PYTHON) doc/plots.py doc --ac build/plots/spec/ac/tt --gain build/plots/spec/gain_codes/tt
 	for mag in $(LAYOUTS); do \
 	  cell=$$(basename $$mag .mag); \
 	  klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
@@ -69,7 +76,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout model
 	@for config in $(CONFIGS); do \
 	  signoff run $$config -j $$(nproc) | tee build/signoff-$$(basename $$config .toml).log; \
 	  status=$${PIPESTATUS[0]}; \

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the sizing arithmetic behind the design, every design failure met while it was built (its cause and its fix), and each attempt at a missed limit or target. A figure named "schematic" comes from ngspice on the xschem netlists of the leaf cells, through the top level and the test fixture. A figure named "extracted" comes from the same benches with the four drawn cells (input pair, cross pair, DAC and bank) replaced by their capacitance-only Magic extractions, as ``signoff run`` simulates them. dorq_bias stays a schematic with its estimated wire loads. No figure here comes from the model, which is not built yet.
+These notes keep the sizing arithmetic behind the design, every design failure met while it was built (its cause and its fix), and each attempt at a missed limit or target. A figure named "schematic" comes from ngspice on the xschem netlists of the leaf cells, through the top level and the test fixture. A figure named "extracted" comes from the same benches with the four drawn cells (input pair, cross pair, DAC and bank) replaced by their capacitance-only Magic extractions, as ``signoff run`` simulates them. dorq_bias stays a schematic with its estimated wire loads. A figure named "model" comes from the Verilog-A model of ``model/dorq_tank_lna.va``, fitted in the same run from block benches on the extracted netlists.
 
 Tank and bank
 -------------
@@ -258,6 +258,98 @@ Transistor two-tone
 
 .. include:: two_tone_extracted.rst
 
+Model
+-----
+
+The model (``model/dorq_tank_lna.va``, compiled by OpenVAF through ``make model``) stands for the amplifier between its rf pins and its tank, with the mixer load that the tank always drives folded into the tank. Each input half is a shunt capacitance and conductance at the pin beside a series resistance, inductance and capacitance to ground. The voltage across that capacitance drives a current gm1 v + gm3 v^3 into its own tank node. The tank is a differential capacitance c_fixed plus one weight per bank bit, a conductance g_tank plus one loss per bank bit that is on (the switch's Ron), and the coil as two halves of l_tank / 2 with their share of r_coil on current branches to vdd. In selective mode the cross pair adds c_pair and a current -g(q) (v - k3 v^3), with g(q) = g_full (q / 15)^q_exponent. The codes are read from the pins through a smooth threshold at vdd / 2, so the model has no event and compiles with OpenVAF.
+
+The ``model`` bench fits it at each corner from its own runs: the trim's 16 wide-mode tank sweeps (coil, losses and capacitances, least squares on the admittance within 10% of each centre), the 16 selective-mode sweeps at the trimmed bank code (g(q) and c_pair from the admittance added to the wide-mode one, exact at the trimmed q code), a large-signal sweep of the cross pair's differential current to 0.6 V at the trimmed q code (k3 from a seventh-order odd fit), an AC run of the pin impedance and of the output current into a tank shorted by 1 nF (the input network and gm1), and a DC sweep of the input pair's current against gate voltage (gm3 over gm1). g(q) is scaled by the fitted tank's conductance over the measured one at the bank code, so the model keeps the transistors' r, which sets the selective Q and the replica's onset.
+
+Figures from ``signoff sim signoff/dorq_tank_lna.toml model`` at each corner on the working tree after commit 9dda9a2 (the four drawn cells extracted, dorq_bias from its schematic). The peak gains are the largest of a 401-point sweep from 2.2 to 2.6 GHz at the trim's codes, in the same fixture for the model and the transistors. The model's IIP3 is the mean over two tones of -50, -45 and -40 dBm at 2.395 and 2.405 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Trimmed bank and q codes
+     - 8, 15
+     - 5, 11
+     - 5, 15
+     - 11, 10
+   * - Selective peak gain, transistors (dB)
+     - 26.38
+     - 25.48
+     - 24.82
+     - 28.25
+   * - Model against transistors (dB, agree_db)
+     - 0.04
+     - 0.02
+     - 0.03
+     - 0.01
+   * - Model IIP3, selective (dBm)
+     - -12.0
+     - -16.4
+     - -6.9
+     - -21.3
+   * - k3 of the cross pair (1/V^2)
+     - 0.23
+     - 0.63
+     - 0.13
+     - 1.02
+   * - g_full (mS), q_exponent
+     - 2.77, 0.42
+     - 3.11, 0.47
+     - 2.44, 0.38
+     - 3.44, 0.47
+   * - gm1 (mS)
+     - 26.2
+     - 22.2
+     - 24.7
+     - 34.8
+
+The pair's DC conductance at the trimmed q code is within 0.6% of its AC conductance from the tank sweeps at every corner (``pair_dc_over_ac``). The model's IIP3 follows k3 and the gain: at ff_cold the trim picks q 10, whose smaller tail current leaves the pair at a lower overdrive, and its gain is 2.2 dB above typical.
+
+At tt the bench also runs the transistors' two-tone at -45 dBm a tone at the model's tones, which gave -12.8 dBm against the model's -12.0 dBm (row model_iip3_gap, 0.86 dB). The recorded transistor two-tone of ``make two-tone`` (2.39 and 2.40 GHz, three powers, extracted) gave -13.2 dBm.
+
+Power-up loop
+-------------
+
+``rtl/dorq_q_cal.sv`` searches the q code from reset. The oscillation flag passes a two-flop synchroniser. The loop holds each code for 64 clocks of 10 ns, then samples the flag, and holds the first code at which it is set, or 15 with ``no_onset``. ``done`` enables the main tail. A search takes 64 clocks at onset 0, 576 at onset 8 and 1024 when no code oscillates.
+
+The ``loop`` bench runs the self-checking testbench (onsets 0 to 16, a replica delay of 2 to 5 clocks plus a fraction of one from a fixed seed, eight resets in mid-search, 151,358 checks) and the reset test (every input unknown at time 0, 1094 clock samples through reset, release and a whole search), the latter on the RTL and on Yosys's generic gate-level netlist with Yosys's own cell models. With the reset of q taken out in a scratch copy, the reset test counted 1094 unknown samples on each. The ``flow`` bench runs the stock OpenROAD flow on sky130hd with the ss -40 C 1.60 V and ff -40 C 1.95 V libraries (the nearest outside the 1.71 to 1.89 V supply, and -40 C is the slower ss corner and the tighter ff hold corner here) and a 5% derate. It gave a worst setup slack of 5.11 ns (slow) and hold slack of 0.21 ns (fast), no routing violation, 65 cells and 761 um2 of cells on a 50 x 50 um die.
+
+At tt the ``model`` bench also runs the loop in Icarus under ``d_cosim`` against the model as the replica, with g(q) scaled by 1 / (1 - 1 / 2.5), so the replica starts to oscillate where the main tank reaches the trim's Q ratio. The detector is a second Verilog-A module (``model/dorq_replica_detector.va``), the mean square of the replica's swing over 5 ns against a 50 mV peak. A seeded ``trrandom`` current of 1.4 uA rms, about the tank's own thermal noise, starts the oscillation. The code bus drives the replica's q0 to q3 by pin name through a ``dac_bridge``, and the bench reads the code on those pins. At the trimmed bank code (8) the replica never oscillates and the loop holds 15 with ``no_onset``, as the trim gives 15 with a Q ratio of 2.52, only 1% over the ratio. At bank code 0 the loop holds 9, which is the trim's code there (row loop_model_code, difference 0). With the code bus reversed in that deck (q0 first), the loop held 12 at bank code 0, a difference of 3, so the row catches the slip of DR19.
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project, and each is caught by the row named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``cross_pair_gate_on_drain``
+     - A cross-pair gate strapped to its own drain in the layout script
+     - LVS of dorq_cross_pair
+   * - ``dac_bit3_unit_short``
+     - DAC bit 3 built from seven units, in the schematic and the layout
+     - dac_step_min
+   * - ``bias_replica_finger_width``
+     - The M1 replica in dorq_bias entered with one finger's width (5 um) as its total width
+     - power (19.75 mW at tt, extracted, against 18 mW)
+   * - ``q_cal_hold_past_onset``
+     - The loop steps the code before it tests the flag, so it holds one code past the onset
+     - loop_bench (13,934 failed checks)
+
+The replica fault doubles the input pair's current and moves the model. Run by ``signoff sim ... model --corner tt`` on a patched copy, the model's gm1 rose from 26.2 to 41.4 mS, gm3 changed sign (from 212 to -67 mS/V^2, the input pair leaving moderate inversion), the selective peak gain from 26.4 to 28.4 dB and the model's IIP3 fell from -12.0 to -14.5 dBm. The model still agreed with the transistors (0.04 dB).
+
 Bad inputs
 ----------
 
@@ -329,15 +421,38 @@ Folded resistors without end contacts
 Devices without bottom contacts off their cell's centre
    A device drawn with ``botc 0`` sits 0.155 um off its cell's centre. Fix: the DAC script takes pin positions from each placed cell's bounding box.
 
+Bench runs outside signoff
+   A fit run by hand with ngspice gave gm1 of 22.4 mS at tt where ``signoff sim`` gave 26.2 mS from the same deck. Cause: signoff runs ngspice in its hsa compatibility mode, which reads the extracted netlists' scale option, and a bare run does not. Fix: every figure in these notes comes from ``signoff sim`` or ``signoff run``.
+
+Empty seed in the replica deck
+   The loop's run against the model stopped with a segmentation fault in ngspice on its first step. Cause: signoff sets SIGNOFF_SEED empty for a run without mismatch, and the deck wrote ``.options seed=`` with no value. Fix: seed 1 when the variable is empty.
+
+One tank loss for every bank code
+   With one parallel conductance and the coil's series loss, the fitted tank was 2% low in peak impedance at bank code 0 and 1.3% high at code 15, and the loop against the replica held 10 at bank code 0 where the trim gives 9. Cause: each bank bit that is on adds its switch's loss. Fix: one conductance for each bank bit (24 to 213 uS at tt, nearly binary), which brings every code within 0.7%, and g(q) scaled to keep the transistors' r.
+
+Input network from one first guess
+   At ss_cold the input network's fit ended at a bound (no series inductance, no shunt conductance) with 56 times the residual of another start, although the agreement held (0.02 dB). Fix: two first guesses, the better fit kept.
+
+Analog clock under d_cosim
+   With the loop's clock a pulse source through an ``adc_bridge``, the replica run cut its steps to 1e-16 s and stopped at 7.3 us with "timestep too small". Fix: the clock is an XSPICE ``d_osc`` on the digital side, so the only bridges are the reset, the flag and the code bus.
+
+Reset at time zero
+   A testbench that started with rst_n at 0 made no falling edge, so the asynchronous reset could be missed. Fix: rst_n starts at 1 and falls at 1 ns.
+
+Gate-level netlist written as expressions
+   Yosys's ``write_verilog -noattr`` wrote the synthesised loop as expressions and always blocks, so the reset test never used Yosys's cell models. Fix: ``-noexpr``, which instantiates the cells.
+
 Targets missed
 --------------
 
-These are the plan's targets, not limits of the specification.
+These are the plan's targets and one of the specification's stretch rows, not its binding limits.
 
 * Steps under 50 MHz at typical. The largest step at typical is 54 MHz, extracted, because the step grows as the cube of the frequency. The specification's 60 MHz holds at every corner.
 * Gain. It is 18.2 dB in wide mode and 25.4 dB in selective mode at typical, extracted, above the 16 dB planned.
 * Noise figure. It is 2.3 dB at typical and 2.8 dB at ss_hot, extracted, below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
 * Q ratio at ss_hot. The budget's 2.2 is missed with 2.19, extracted, because the Q window is used to its edge for linearity. The specification's 2.0 holds.
+
+* The stretch row on the selective-mode IIP3 (at least -15 dBm, from the model). It is met at tt (-12.0 dBm) and ss_hot (-6.9 dBm) and missed at ss_cold (-16.4 dBm) and ff_cold (-21.3 dBm). At the cold corners the pair's gm is high, so the trim picks a lower q code (11 and 10), whose smaller tail current leaves the pair at a lower overdrive (k3 of 0.63 and 1.02 per V^2, against 0.23 at tt), and the gain is higher. A stretch row gates nothing. Meeting it at ff_cold needs about 6 dB, twice the pair's overdrive at the same gm, which by estimate would take about 3.4 mA more tail current at q 15 and 19.3 mW at tt, over the power limit, or a degenerated pair.
 
 No limit of the specification is missed, so no attempt at a missed limit has been recorded. The attempts above were made for the stretch row's IIP3 and for the band after extraction.
 

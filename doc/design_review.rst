@@ -81,18 +81,18 @@ The plan was reviewed once before design work, against the specification and its
    * - DR17
      - A model fitted on small-signal benches alone reads the IIP3 up to 20 dB high, and a signed agreement of -2.5 dB would pass a maximum of 1.0.
      - A fault passes unseen
-     - The model's fit is to read a large-signal sweep of the pair's differential current, and the agreement is to be printed as a magnitude.
-     - Open: the model is not built yet
+     - The model bench sweeps the cross pair's differential current to 0.6 V across the tank at the trimmed q code, and its cubic over linear coefficient sets the model's cubic term. ``agree_db`` is printed as a magnitude. At tt the bench also runs a transistor two-tone at -45 dBm a tone beside the model's two-tone, and the recorded transistor two-tone of ``make two-tone`` stands beside both in the design notes.
+     - ``model`` (rows model_agreement, the stretch row iip3, and model_iip3_gap at tt)
    * - DR18
      - Two benches for one locked bench name leave one loop row without a figure.
      - Blocks loop_reset
-     - One ``loop`` bench is to run both the self-checking bench and the reset test.
-     - Open: the loop is not built yet
+     - One ``loop`` bench runs the self-checking bench and the reset test (on the RTL and on Yosys's gate-level netlist) and prints both counts.
+     - ``loop`` (rows loop_bench and loop_reset), the planted fault ``q_cal_hold_past_onset``
    * - DR19
      - With the loop's code bus reversed, the search holds code 12 where the onset is 9, and every locked row still passes.
      - A fault passes unseen
-     - A bench at tt is to run the loop in Icarus against the model as the replica, with the bus wired by pin name.
-     - Open: the loop and the model are not built yet
+     - At tt the model bench runs the loop in Icarus under ``d_cosim`` against the model as the replica, its code bus wired to the replica's q0 to q3 by pin name, at the trimmed bank code and at bank code 0, and prints the code on the replica's pins beside the trim's. With the bus reversed in that deck, the loop held 12 at bank code 0 where the trim gives 9.
+     - ``model`` at tt (row loop_model_code)
    * - DR20
      - Bank-switched DAC legs would make the kick run all 16 bank codes, about 56 CPU minutes.
      - Against the CI time budget

@@ -4,7 +4,10 @@ import math
 
 from measure.errors import MeasureError
 
-__all__ = ["pick_bank", "pick_q", "choose_codes"]
+__all__ = ["RATIO", "pick_bank", "pick_q", "choose_codes"]
+
+# selective-mode loaded Q over the wide-mode Q that the trim aims for
+RATIO = 2.5
 
 
 def pick_bank(centres, target=2.4e9) -> int:
@@ -20,7 +23,7 @@ def pick_bank(centres, target=2.4e9) -> int:
     return min(sorted(centres), key=lambda code: abs(centres[code] - target))
 
 
-def pick_q(q_wide, selective, ratio=2.5) -> int:
+def pick_q(q_wide, selective, ratio=RATIO) -> int:
     """Q code for the selective mode.
 
     The lowest stable code whose loaded Q reaches ratio * q_wide is taken.
@@ -39,7 +42,7 @@ def pick_q(q_wide, selective, ratio=2.5) -> int:
     return stable[-1]
 
 
-def choose_codes(wide, selective_at, target=2.4e9, ratio=2.5):
+def choose_codes(wide, selective_at, target=2.4e9, ratio=RATIO):
     """Bank code, then Q code at that bank: the channel trim.
 
     `wide` maps each bank code to its wide-mode Resonance. `selective_at(bank)`

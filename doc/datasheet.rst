@@ -1,0 +1,279 @@
+dorq_tank_lna datasheet
+=======================
+
+dorq_tank_lna is a 2.4 GHz low-noise amplifier for the receive path of a low-power transceiver, built on SKY130 for one 1.8 V supply. Each half of its pseudo-differential input is an inductively degenerated common-source nfet_01v8 under a cascode. The two cascodes drain into one centre-tapped tank coil tied to vdd, and a 4-bit binary capacitor bank tunes the tank across the band. An NMOS cross-coupled pair across the tank cancels part of the tank loss in selective mode. Its tail current comes from a 4-bit binary DAC, whose code (the Q code) sets the loaded Q of the tank. In wide mode the tail is off and the tank keeps the Q of its coil. The outputs drive the gates of a mixer switching pair.
+
+Block diagram
+-------------
+
+::
+
+    bench             off-chip      pads   dorq_tank_lna
+    100 ohm  balun    Lg, Q 30       |
+    port ----)||(---- LLL ---------- rf_p --> dorq_input_pair --+-- out_p --+-- mixer switching
+                      LLL ---------- rf_n -->  M1 + cascode    +-- out_n --+   pair (bench load)
+                                               | Ls, Q 8       |
+    iref --> dorq_bias --gate bias (res_high_po)--+        tank coil, Q 8, centre tap to vdd
+    (PTAT)      |                                           dorq_cap_bank   <-- bank[3:0]
+                |                                           dorq_cross_pair
+                +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail
+                                                             <-- q[3:0], mode
+
+The input pair, the cross pair, the tail DAC and the capacitor bank are drawn in Magic. dorq_bias holds the reference diode, which is also the DAC reference, and the replica of M1 that biases the input gates through res_high_po. It exists as a schematic only. The top level joins the cells with the coil models, a 100 fF pad estimate on each rf pin, the supply decoupling at the centre tap and estimated wire loads between the cells.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_p, rf_n
+     - input
+     - Gate pads, reached through the off-chip gate coils, at the DC gate bias
+   * - out_p, out_n
+     - output
+     - Tank nodes at a DC level of vdd, to the gates of the mixer switching pair
+   * - iref
+     - input
+     - Reference current sunk by the IP, proportional to absolute temperature
+   * - bank0 to bank3
+     - input
+     - Capacitor bank code, binary with bank0 the least significant bit, code 15 the lowest centre
+   * - q0 to q3
+     - input
+     - Q code, the tail current of the cross-coupled pair, binary with q0 the least significant bit
+   * - mode
+     - input
+     - Low for wide mode (tail off), high for selective mode, pulled down to wide mode when open
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+
+With iref at zero the circuit is idle.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Notes
+   * - Supply vdd
+     - 1.71 to 1.89 V, 1.8 V nominal
+     - Reaches the IP through a bond wire, modelled as 1 nH and 0.2 ohm in the testbenches
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Process
+     - SKY130 tt, ss and ff
+     - Resistors and capacitors high with ss, low with ff
+   * - iref
+     - 50 uA at 27 C
+     - Proportional to absolute temperature, 38.8 uA at -40 C and 59.7 uA at 85 C
+   * - Code pins
+     - 1.8 V CMOS
+     - Driven to vss or vdd, through 1 kohm with 100 ps edges in the testbenches
+   * - Source
+     - 100 ohm differential
+     - Through a balun and the board's 10 nH gate coils (Q 30)
+   * - Load
+     - Mixer switching pair
+     - Two nfet_01v8 (W 20 um, L 0.15 um, nf 4) with their gates on out_p and out_n, a 1 mA tail and 500 ohm drain loads on their own supply
+
+The source coils (1.1 nH, Q 8) and the tank coil (2.0 nH differential, Q 8) sit in the top level as lumped models, outside the drawn cells. Sign-off runs every row at the four corners below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+   * - ss_hot
+     - ss
+     - 1.71
+     - 85
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -40
+     - low
+
+The remaining crossings of these ranges, with iref 10% low and high at tt, ss_hot and ff_cold, were run by ``make crossings`` on the extracted netlists (at commit 17c875c with uncommitted changes, dorq_bias from its schematic). Every row of ``tune``, ``ac``, ``kick``, ``tone`` and ``dac`` held at every crossing (design notes, section Crossings).
+
+Operation
+---------
+
+The mode pin selects wide or selective mode. In wide mode the DAC's sink gate line is grounded, the cross pair carries no current, and the tank has the loaded Q of its coil. In selective mode the DAC sinks the tail current set by the Q code, and the cross pair's negative conductance cancels part of the tank loss. With r the ratio of that conductance to the tank loss, the selective-mode Q is the wide-mode Q over 1 - r.
+
+The bank code switches MIM units across the tank and moves its centre frequency in binary steps, from the highest centre at code 0 to the lowest at code 15. The Q code sets the tail current in binary steps of a nominal 230 uA at 27 C. The tail current follows iref and rises with temperature.
+
+The receiver's channel calibration chooses both codes. In the testbenches a trim stands for it. The trim picks the bank code whose wide-mode tank centre lies nearest 2.4 GHz. At that bank code it picks the lowest Q code whose loaded Q reaches 2.5 times the wide-mode Q, never a code at which the tank impedance has a negative real part at its peak, and q 15 where no code reaches the ratio. The gain, tone gain, noise figure, S11 and Q ratio below are taken at the trimmed codes, which the table gives for each corner.
+
+Power-up loop
+-------------
+
+On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (``rtl/dorq_q_cal.sv``), against a replica tank. The replica is a scaled copy of the tank's active part whose negative conductance is larger against its own loss by 1 / (1 - 1 / 2.5), so it starts to oscillate at the Q code where the main tank reaches the trim's Q ratio, and a detector flags the oscillation. Reset clears the code to 0, and the tail stays off until the search is done. The loop then steps the code up from 0, waits 64 clocks at each code, samples the flag through a two-flop synchroniser, and holds the first code at which the replica oscillates. Where the replica never oscillates it holds 15 and raises ``no_onset``. A search takes at most 1024 clocks (10.24 us at 100 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 100 MHz reference clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - osc
+     - input
+     - Replica oscillation flag, asynchronous to clk
+   * - q[3:0]
+     - output
+     - Q code, to the replica during the search and then held for the tail DAC's q0 to q3
+   * - done
+     - output
+     - Search finished, enables the main tail
+   * - no_onset
+     - output
+     - No code made the replica oscillate, q holds 15
+
+The replica and its detector exist as the Verilog-A model only. The loop was run against that model in ngspice (``d_cosim`` with Icarus, the code bus wired to the replica's q0 to q3 by pin name) at tt, at the trimmed bank code and at bank code 0. It held the trim's code at both: 15 with ``no_onset`` at bank code 8, where the trim's Q ratio at q 15 is only 1% over 2.5, and 9 at bank code 0 (``model`` bench, schematic of dorq_bias with the four drawn cells extracted, figures in the table below). Through the stock OpenROAD flow on sky130hd at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, the loop is 65 cells (761 um2 of cells) on a 50 x 50 um die, with a worst setup slack of 5.11 ns, a worst hold slack of 0.21 ns and no routing violation (``flow`` bench).
+
+Behavioural model
+-----------------
+
+``model/dorq_tank_lna.va`` (module ``dorq_tank_lna_model``, compiled by OpenVAF through ``make model``) stands for the amplifier between its rf pins and its tank, with the mixer load folded into the tank. Its pins are those of the IP without iref: rf_p, rf_n, out_p, out_n, bank0 to bank3, q0 to q3, mode, vdd and vss. Each input half is a shunt capacitance and conductance at the pin beside a series resistance, inductance and capacitance, whose voltage drives a current gm1 v + gm3 v^3 into its tank node. The tank is a capacitance and a loss for each bank bit, a fixed capacitance and loss, and the coil on current branches to vdd. In selective mode the cross pair adds a current -g(q) (v - k3 v^3) with g(q) = g_full (q / 15)^q_exponent. The ``model`` bench fits every parameter at each corner from block benches on the extracted netlists and prints them. In ngspice the model is loaded with ``pre_osdi`` and placed as an N instance.
+
+Electrical characteristics
+--------------------------
+
+Each figure is measured as follows. Gain is the differential output voltage over the available port voltage (half the source EMF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteristic
+     - Conditions
+   * - Gain at 2.4 GHz
+     - AC, at the trimmed bank code, and in selective mode at the trimmed Q code
+   * - Tone gain
+     - A 2.4 GHz tone of -40 dBm available power in each mode, fitted over the last 10 ns of a 30 ns transient
+   * - Noise figure
+     - ``.noise`` at 2.4 GHz in selective mode, referred to the port, source at 290 K
+   * - S11
+     - At 2.4 GHz against 100 ohm differential
+   * - Bank centres and step
+     - Peak of the tank's differential impedance under a test current into out_p and out_n with the source at zero, all 16 bank codes, in wide mode and at q 15
+   * - Loaded Q ratio
+     - Peak over 3 dB width of the tank impedance, selective mode at the trimmed codes over wide mode at the same bank code
+   * - Kick decay
+     - Selective mode at q 15, envelope of the tank voltage 40 ns after a differential current pulse that leaves about 10 mV, over its value at 5 ns. The mismatch samples have fixed seeds.
+   * - Supply power
+     - Mean supply current of the IP over the second half of a 20 ns transient, selective mode, bank 8, q 15
+   * - r
+     - Negative conductance of the pair at q 15 over the tank loss, at 2.4 GHz and the trimmed bank code, and at bank code 0 and its own centre
+   * - DAC full scale and steps
+     - Tail current at q 15, and the least and the largest step between adjacent Q codes in LSB of the full scale
+   * - Model rows
+     - Difference between the model's and the transistors' selective-mode peak gain (a magnitude), and a model two-tone at 2.395 and 2.405 GHz
+
+.. include:: datasheet_figures.rst
+   :end-before: .. area of the drawn cells
+
+Linearity
+---------
+
+In selective mode the cross pair's cubic term, not the input stage, sets the linearity. The figures below come from the transistor two-tone record on the extracted netlists (design notes, section Transistor two-tone), which ``make two-tone`` wrote from commit 816e895 at tt, with dorq_bias from its schematic. Both tones (2.39 and 2.4 GHz) have equal available power, and the codes are the trim's at tt (bank 8, q 15). The IIP3 is the mean over three tone powers, and the compression point comes from one tone at 2.4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Tone powers (dBm each)
+     - IIP3 (dBm)
+     - Input 1 dB compression (dBm)
+     - Small-signal gain (dB)
+   * - selective
+     - -50, -45, -40
+     - -13.2
+     - -20.2
+     - 25.4
+   * - wide
+     - -35, -30, -25
+     - 2.9
+     - -1.6
+     - 18.2
+
+The specification's stretch row on the selective-mode IIP3 (at least -15 dBm) is judged on the model, whose IIP3 at each corner is the row "IIP3, selective, model" of the electrical characteristics (two tones at 2.395 and 2.405 GHz, the mean over -50, -45 and -40 dBm a tone). It is met at tt and ss_hot and missed at ss_cold and ff_cold, where the trim picks a lower Q code and the cross pair runs at a lower overdrive. At tt the same run set a transistor two-tone at -45 dBm a tone beside the model's, and the two differ by less than 1 dB (the row "IIP3 of the model against a transistor two-tone").
+
+Area
+----
+
+.. include:: datasheet_figures.rst
+   :start-after: .. area of the drawn cells
+
+The core area is the sum of the four drawn cells. dorq_bias is not drawn, and the supply decoupling, the pad estimates and the coils lie outside the drawn cells. None of them is counted. The top level has no layout, and the sum leaves out the spacing and wiring between the cells.
+
+Curves
+------
+
+.. figure:: gain_bank_codes.png
+
+   End-to-end gain at tt in wide mode for each of the 16 bank codes, with the selective-mode curve at the trim's codes of tt (bank 8, q 15). Bench ``gain_codes``, run by ``signoff sim`` at tt on the design of commit 9dda9a2, extracted netlists with dorq_bias from its schematic. At 2.4 GHz and bank 8 it gives the same gain in both modes as the CI run's ``ac`` bench.
+
+.. figure:: tank_bank_codes.png
+
+   Differential tank impedance at tt in wide mode for each of the 16 bank codes. Trim sweeps of the ``ac`` bench, drawn by ``make plots`` at commit 816e895, extracted netlists with dorq_bias from its schematic.
+
+.. figure:: tank_q_codes.png
+
+   Differential tank impedance at tt and the trimmed bank code, in wide mode and at every third Q code. Same run as above.
+
+The layouts of the drawn cells, drawn by ``make plots`` from their GDS at commit 816e895:
+
+.. figure:: dorq_input_pair_layout.png
+
+   dorq_input_pair
+
+.. figure:: dorq_cross_pair_layout.png
+
+   dorq_cross_pair
+
+.. figure:: dorq_tail_dac_layout.png
+
+   dorq_tail_dac
+
+.. figure:: dorq_cap_bank_layout.png
+
+   dorq_cap_bank
+
+Limitations
+-----------
+
+* The noise figure comes from ngspice's ``.noise``, whose MOS models leave out induced gate noise, so it is optimistic.
+* The replica tank and its detector, which the power-up loop searches against, exist as the Verilog-A model only, and the loop has been run against that model at tt alone.
+* The model leaves out the mixer's own nonlinearity, because the mixer load is folded into its tank.
+* The coils are lumped models with a series and a parallel loss. Magic extracts no inductance, and neither the coils nor their coupling to the cells is extracted.
+* dorq_bias is not drawn. It is simulated from its schematic, and its area is not in the core area.
+* The drawn cells are extracted with capacitance only, so wiring resistance is left out.
+* The top level has no layout, and the wire loads between the cells are estimates.

@@ -17,7 +17,7 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
 
 ## Results
 
-Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 130be15. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. The model is not built. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
+Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 130be15. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -40,10 +40,18 @@ Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `ma
 | Supply impedance in the band (ohm), ring-down |  | 7.6, 0.019 | 8.1, 0.011 | 8.8, 0.006 | 6.6, 0.043 |
 | Supply current with iref at zero (uA) |  | 6.9 | 6.1 | 5.8 | 8.5 |
 | Tail current with the mode pin open (pA) |  | 553 | 447 | 1259 | 520 |
+| Model against transistors, selective peak gain (dB, model) | at most 1 | 0.04 | 0.02 | 0.03 | 0.01 |
+| IIP3, selective (dBm, model) | at least -15, stretch | -12.0 | -16.4 | -6.9 | -21.3 |
+| IIP3, model against a transistor two-tone at -45 dBm (dB) | at most 2 | 0.86 | | | |
+| Power-up loop: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| Power-up loop: worst slack (ns), routing violations | at least 0, 0 | 0.21, 0 | | | |
+| Loop against the model: held code against the trim's, bank 8 and bank 0 | differ by at most 1 | 15 and 15, 9 and 9 | | | |
 
-The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse (rows of the project's own). The model's agreement row, the IIP3 stretch row and the power-up loop's four rows are not measured yet. `signoff/pending` lists them with every other open item, and CI prints it.
+The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse (rows of the project's own). The stretch row on the selective-mode IIP3 is missed at ss_cold and ff_cold, where the trim picks a lower Q code and the cross pair runs at a lower overdrive; a stretch row gates nothing, and the design notes give the analysis. The power-up loop's rows come from its testbench and reset test in Icarus and from the stock OpenROAD flow on sky130hd (slow and fast libraries, 5% derate), and the loop against the model from `d_cosim` in ngspice at tt. The replica tank that the loop searches against exists as the model only, and `signoff/pending` lists it; CI prints that list.
 
-Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KLayout DRC and Magic's with no error, netgen LVS, extraction, and one row on the cell alone at tt, ss_hot and ff_cold. The two planted faults (`tests/faults/`) are caught: a cross-pair gate strapped to its own drain by that cell's LVS, and a DAC bit built one unit short by the row dac_step_min.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions, electrical characteristics at each corner, linearity, area and main curves, with every figure marked as coming from the model, the schematic or the extracted layout. Its figure tables are written by `doc/datasheet_table.py` from the `spec/values.csv` of a sign-off run.
+
+Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KLayout DRC and Magic's with no error, netgen LVS, extraction, and one row on the cell alone at tt, ss_hot and ff_cold. The four planted faults (`tests/faults/`) are caught: a cross-pair gate strapped to its own drain by that cell's LVS, a DAC bit built one unit short by the row dac_step_min, the M1 replica in dorq_bias entered with one finger's width by the row power (it also moves the model's gm1 from 26.2 to 41.4 mS), and a loop that holds one code past the onset by the row loop_bench.
 
 | Cell | Area (um2, signoff) | Own row, extracted, over its corners |
 |---|---|---|
@@ -93,14 +101,17 @@ With iref at zero the circuit is idle. The source coils (1.1 nH, Q 8) and the ta
 | `spice/dorq_tank_lna.spice` | the top level, hand-written: leaves, coils, pad estimates, supply decoupling, wire loads between blocks |
 | `spice/coils.spice` | two-loss coil models |
 | `benches/` | the test fixture, the benches that sign-off runs, the cells' own benches in `benches/cells/`, the two-tone and the crossing runs |
-| `measure/` | the Python measurement package: raw files, gain, S11, noise figure, tank centre and Q, kick decay, tone fits, IIP3 and the channel trim |
+| `measure/` | the Python measurement package: raw files, gain, S11, noise figure, tank centre and Q, kick decay, tone fits, IIP3, the channel trim and the model's fits |
+| `model/` | the Verilog-A model of the amplifier and the replica's oscillation detector, compiled by OpenVAF through `make model` into `build/model/` |
+| `rtl/` | `dorq_q_cal.sv`, the power-up loop that searches the q code against the replica tank |
+| `flow/` | the loop's configuration and constraints for the stock OpenROAD flow on sky130hd |
 | `signoff/` | the sign-off configuration of the whole amplifier, the locked limits, one configuration for each drawn cell, the corners of the crossing table (`signoff/crossings/`) and the list of open items |
-| `tests/` | the measurement package's tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design notes, the review table, the two-tone and crossing records, and the plots |
+| `tests/` | the measurement package's tests, their inputs in `tests/cases/`, the loop's testbench and reset test in `tests/loop/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design notes, the review table, the two-tone and crossing records, and the plots |
 
 ## Tools
 
-The project needs ngspice 45, xschem with the kit's xschemrc, Magic, netgen and KLayout with the kit's set-up, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and scikit-rf, and `signoff`, the sign-off command. It runs every bench over the corners and mismatch samples, checks DRC and LVS of each drawn cell, simulates the extracted netlists, plants the faults of `tests/faults/` and holds each figure to the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items the run ends with SIGNOFF OPEN.
+The project needs ngspice 45 with XSPICE and its Icarus shim for `d_cosim`, xschem with the kit's xschemrc, Magic, netgen and KLayout with the kit's set-up, the SKY130 kit under `$PDK_ROOT`, OpenVAF, Icarus Verilog, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy and scikit-rf, and `signoff`, the sign-off command. It runs every bench over the corners and mismatch samples, checks DRC and LVS of each drawn cell, simulates the extracted netlists, plants the faults of `tests/faults/` and holds each figure to the specification. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items the run ends with SIGNOFF OPEN.
 
 Set-up, once on a new machine (installs the apt packages and a Python environment in `.venv`):
 
@@ -110,7 +121,7 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
     make test
 
-`make` alone runs the main benches at typical and prints their table. Three targets run outside the sign-off and write records into `doc/`: `make two-tone` (the transistor two-tone at typical, several minutes on the extracted netlists), `make crossings` (each block's shortest benches at the crossings of the specification's ranges) and `make plots` (the tank curves and a picture of each layout).
+`make` alone runs the main benches at typical and prints their table. `make model` compiles the Verilog-A model and the replica's detector with OpenVAF. Three targets run outside the sign-off and write records into `doc/`: `make two-tone` (the transistor two-tone at typical, several minutes on the extracted netlists), `make crossings` (each block's shortest benches at the crossings of the specification's ranges) and `make plots` (the tank curves and a picture of each layout).
 
 ## Cost
 
