@@ -62,9 +62,11 @@ plots: netlist layout
 
 # transistor two-tone at typical, outside the sign-off run, recorded in doc/two_tone_schematic.rst
 # or, once every drawn cell is extracted, doc/two_tone_extracted.rst
+# TWO_TONE_CORNER picks another corner, recorded in doc/two_tone_extracted_CORNER.rst
+TWO_TONE_CORNER ?= tt
 two-tone: netlist layout
-	TWO_TONE_JOBS=$$(nproc) signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt --samples 0 --out build/two_tone | tee build/two_tone.log
-	$(PYTHON) benches/two_tone_record.py build/two_tone/spec/two_tone/tt build/two_tone.log doc
+	TWO_TONE_JOBS=$$(nproc) signoff sim signoff/dorq_tank_lna.toml two_tone --corner $(TWO_TONE_CORNER) --samples 0 --out build/two_tone_$(TWO_TONE_CORNER) | tee build/two_tone_$(TWO_TONE_CORNER).log
+	$(PYTHON) benches/two_tone_record.py build/two_tone_$(TWO_TONE_CORNER)/spec/two_tone/$(TWO_TONE_CORNER) build/two_tone_$(TWO_TONE_CORNER).log doc $(TWO_TONE_CORNER)
 
 # each block's shortest benches at the crossings of the specification's ranges, outside the sign-off run,
 # recorded in doc/crossings_schematic.rst or doc/crossings_extracted.rst

@@ -5,8 +5,8 @@ import numpy as np
 
 import lna
 import replica
-from measure import MeasureError, cli, fit, iip3, rf, trim
-from two_tone import OPTIONS, emf_amplitude
+from measure import MeasureError, cli, fit, iip3, rf, tone, trim
+from two_tone import COMPRESSION, OPTIONS, SINGLE_STOP, SINGLE_WINDOW, emf_amplitude
 
 LOW, HIGH = 2.395e9, 2.405e9
 SETTLE, WINDOW = 20e-9, 100e-9
@@ -101,6 +101,21 @@ def two_tone_control(bank, q_code, power, name):
     amplitude = f"{emf_amplitude(power):.6g}"
     return [f"alterparam tone_amp = {amplitude}", f"alterparam second_amp = {amplitude}", *codes(bank, q_code, 1),
             f"tran 2p {SETTLE + WINDOW:g} 0 2p", f"write {name}.raw v(out_p) v(out_n)"]
+
+
+def compression_control(bank, q_code, power, name):
+    return [f"alterparam tone_amp = {emf_amplitude(power):.6g}", "alterparam second_amp = 0", *codes(bank, q_code, 1),
+            f"tran 2p {SINGLE_STOP:g} 0 2p", f"write {name}.raw v(out_p) v(out_n)"]
+
+
+def compression_point():
+    gains = []
+    for index, power in enumerate(COMPRESSION["sel"]):
+        plot = lna.read(f"model_single_{index}.raw")
+        amplitude, _ = tone.fit_tone(plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)"), HIGH,
+                                     SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
+        gains.append(tone.tone_gain_db(amplitude, emf_amplitude(power)))
+    return iip3.compression_point(list(COMPRESSION["sel"]), gains)
 
 
 # printed units of the fitted parameters, the rest are plain numbers
@@ -215,6 +230,9 @@ def main():
     decks += [(f"model_two_tone_{-power}", model_deck(f"model, two tones of {power} dBm", parameters, TONES,
                                                       two_tone_control(bank, q_code, power, f"model_two_tone_{-power}"),
                                                       OPTIONS)) for power in POWERS]
+    decks += [(f"model_single_{index}", model_deck(f"model, one tone of {power} dBm", parameters, TONES,
+                                                   compression_control(bank, q_code, power, f"model_single_{index}")))
+              for index, power in enumerate(COMPRESSION["sel"])]
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
     if typical:
         decks.append(("transistor_two_tone", lna.deck(f"transistors, two tones of {TRANSISTOR_POWER} dBm", TONES,
@@ -228,6 +246,7 @@ def main():
         gains = {name: peak_gain_db(f"{name}.raw") for name in ("model_sel", "transistor_sel", "model_wide", "transistor_wide")}
         model_iip3 = float(np.mean([intercept(f"model_two_tone_{-power}", power) for power in POWERS]))
         figures["iip3_dbm"] = model_iip3
+        figures["p1db_dbm"] = compression_point()
         if typical:
             transistor_iip3 = intercept("transistor_two_tone", TRANSISTOR_POWER)
             figures["iip3_transistor_dbm"] = transistor_iip3

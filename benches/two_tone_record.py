@@ -13,7 +13,7 @@ def stretch_limit():
     return next(row["min"] for row in limits["spec"] if row["name"] == "iip3")
 
 
-def main(folder, log, documents):
+def main(folder, log, documents, corner="tt"):
     result = json.loads((Path(folder) / "two_tone.json").read_text())
     figures = result["figures"]
     text = Path(log).read_text()
@@ -25,9 +25,11 @@ def main(folder, log, documents):
 
     kind = lna.netlist_kind(text)
     title = {"schematic": "On the schematic", "extracted": "On the extracted netlists"}[kind]
+    if corner != "tt":
+        title += f", {corner}"
     lines = [title, "~" * len(title), "",
              f"Written by ``make two-tone``, whose run finished on {result['finished']} from commit "
-             f"``{result['commit']}``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. "
+             f"``{result['commit']}``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner {corner}``. "
              f"The run said: {source.removeprefix('Not a sign-off. ').split(';')[0]}.", "",
              f"Tones at {low:g} and {high:g} GHz, equal available power each, at the trim's codes "
              f"(bank {figures['bank_code']:g}, q {figures['q_code']:g}), reltol 1e-4, vntol 10 nV and a 2 ps step. "
@@ -45,7 +47,8 @@ def main(folder, log, documents):
                   f"     - {figures[f'gain_small_db_{mode}']:.1f}"]
     lines += ["", f"Against the specification's stretch row of {limit:g} dBm in selective mode: **{verdict}** "
               f"({selective:.1f} dBm). The stretch row itself is judged on the model.", ""]
-    (Path(documents) / f"two_tone_{kind}.rst").write_text("\n".join(lines))
+    name = f"two_tone_{kind}.rst" if corner == "tt" else f"two_tone_{kind}_{corner}.rst"
+    (Path(documents) / name).write_text("\n".join(lines))
 
 
 if __name__ == "__main__":
