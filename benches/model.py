@@ -6,12 +6,14 @@ import numpy as np
 import lna
 import replica
 from measure import MeasureError, cli, fit, iip3, rf, tone, trim
-from two_tone import COMPRESSION, OPTIONS, SINGLE_STOP, SINGLE_WINDOW, emf_amplitude
+from two_tone import OPTIONS, SINGLE_STOP, SINGLE_WINDOW, emf_amplitude
 
 LOW, HIGH = 2.395e9, 2.405e9
 SETTLE, WINDOW = 20e-9, 100e-9
 POWERS = (-50, -45, -40)
 TRANSISTOR_POWER = -45
+# one tone up to 0 dBm, because the model runs in seconds and ss_hot compresses late
+COMPRESSION = range(-45, 3, 3)
 PEAK_SWEEP = "ac lin 401 2.2g 2.6g"
 INPUT_SWEEP = "ac lin 81 2.2g 2.6g"
 OUTPUT = "v(out_p) v(out_n) v(emf)"
@@ -110,12 +112,12 @@ def compression_control(bank, q_code, power, name):
 
 def compression_point():
     gains = []
-    for index, power in enumerate(COMPRESSION["sel"]):
+    for index, power in enumerate(COMPRESSION):
         plot = lna.read(f"model_single_{index}.raw")
         amplitude, _ = tone.fit_tone(plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)"), HIGH,
                                      SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
         gains.append(tone.tone_gain_db(amplitude, emf_amplitude(power)))
-    return iip3.compression_point(list(COMPRESSION["sel"]), gains)
+    return iip3.compression_point(list(COMPRESSION), gains)
 
 
 # printed units of the fitted parameters, the rest are plain numbers
@@ -232,7 +234,7 @@ def main():
                                                       OPTIONS)) for power in POWERS]
     decks += [(f"model_single_{index}", model_deck(f"model, one tone of {power} dBm", parameters, TONES,
                                                    compression_control(bank, q_code, power, f"model_single_{index}")))
-              for index, power in enumerate(COMPRESSION["sel"])]
+              for index, power in enumerate(COMPRESSION)]
     typical = os.environ.get("SIGNOFF_CORNER") == "tt"
     if typical:
         decks.append(("transistor_two_tone", lna.deck(f"transistors, two tones of {TRANSISTOR_POWER} dBm", TONES,

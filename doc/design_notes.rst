@@ -258,6 +258,14 @@ Transistor two-tone
 
 .. include:: two_tone_extracted.rst
 
+``make two-tone TWO_TONE_CORNER=CORNER`` ran the same bench at the other three corners, outside CI, for the datasheet's linearity table.
+
+.. include:: two_tone_extracted_ss_cold.rst
+
+.. include:: two_tone_extracted_ss_hot.rst
+
+.. include:: two_tone_extracted_ff_cold.rst
+
 Model
 -----
 
