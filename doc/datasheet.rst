@@ -203,28 +203,43 @@ Each figure is measured as follows. Gain is the differential output voltage over
 Linearity
 ---------
 
-In selective mode the cross pair's cubic term, not the input stage, sets the linearity. The figures below come from the transistor two-tone record on the extracted netlists (design notes, section Transistor two-tone), which ``make two-tone`` wrote from commit 816e895 at tt, with dorq_bias from its schematic. Both tones (2.39 and 2.4 GHz) have equal available power, and the codes are the trim's at tt (bank 8, q 15). The IIP3 is the mean over three tone powers, and the compression point comes from one tone at 2.4 GHz.
+In selective mode the cross pair's cubic term, not the input stage, sets the linearity. The transistor figures below come from the two-tone records on the extracted netlists (design notes, section Transistor two-tone), which ``make two-tone`` wrote at each corner with dorq_bias from its schematic: tt from commit 816e895, the other corners from commit 4695fdd (ff_cold with documents uncommitted). Both tones (2.39 and 2.40 GHz) have equal available power, and the codes are the trim's at each corner. The IIP3 is the mean over three tone powers (-50, -45 and -40 dBm a tone in selective mode, -35, -30 and -25 dBm in wide mode), and the compression point comes from one tone at 2.40 GHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode
-     - Tone powers (dBm each)
-     - IIP3 (dBm)
-     - Input 1 dB compression (dBm)
-     - Small-signal gain (dB)
-   * - selective
-     - -50, -45, -40
+   * - Figure, transistors, extracted
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Trimmed bank and Q codes
+     - 8, 15
+     - 5, 11
+     - 5, 15
+     - 11, 10
+   * - IIP3, selective (dBm)
      - -13.2
+     - -17.7
+     - -9.6
+     - -21.2
+   * - Input 1 dB compression, selective (dBm)
      - -20.2
-     - 25.4
-   * - wide
-     - -35, -30, -25
+     - -25.8
+     - -17.4
+     - -28.8
+   * - IIP3, wide (dBm)
      - 2.9
+     - 2.0
+     - 3.1
+     - -2.4
+   * - Input 1 dB compression, wide (dBm)
      - -1.6
-     - 18.2
+     - -0.5
+     - -3.0
+     - -3.8
 
-The specification's stretch row on the selective-mode IIP3 (at least -15 dBm) is judged on the model, whose IIP3 at each corner is the row "IIP3, selective, model" of the electrical characteristics (two tones at 2.395 and 2.405 GHz, the mean over -50, -45 and -40 dBm a tone). It is met at tt and ss_hot and missed at ss_cold and ff_cold, where the trim picks a lower Q code and the cross pair runs at a lower overdrive. At tt the same run set a transistor two-tone at -45 dBm a tone beside the model's, and the two differ by less than 1 dB (the row "IIP3 of the model against a transistor two-tone").
+The wide-mode IIP3 at ss_cold spreads by 3.0 dB over its three powers (IM3 slope 2.39), so that figure is a rough one. The specification's stretch row on the selective-mode IIP3 (at least -15 dBm) is judged on the model, whose IIP3 and compression point at each corner are rows of the electrical characteristics (two tones at 2.395 and 2.405 GHz, the mean over -50, -45 and -40 dBm a tone, and one tone at 2.405 GHz). The model meets the stretch row at tt and ss_hot and misses it at ss_cold and ff_cold, where the trim picks a lower Q code and the cross pair runs at a lower overdrive, and the transistor records agree. Against the records the model's selective-mode IIP3 is within 1.3 dB at tt, ss_cold and ff_cold and 2.7 dB high at ss_hot, where the pair is most linear and the mixer's gate capacitance, which the model leaves out, weighs more. At tt the model bench also sets a one-power transistor two-tone beside the model's, and the two differ by less than 1 dB (the row "IIP3 of the model against a transistor two-tone"). The model does not give wide-mode linearity: its input stage's cubic comes from a DC sweep without the source coil's feedback, and it has no limit on the output swing, which sets the wide-mode compression.
 
 Area
 ----

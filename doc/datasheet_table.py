@@ -34,6 +34,7 @@ LINES = [
     ("DAC steps, least and most (LSB)", ["dac_step_min", "dac_step_max"], "all", "{:.3f}"),
     ("Model agreement, selective peak gain (dB)", ["model_agreement"], "all", "{:.2f}"),
     ("IIP3, selective, model (dBm)", ["iip3"], "all", "{:.1f}"),
+    ("Input 1 dB compression, selective, model (dBm)", ["model.p1db_dbm"], "all", "{:.1f}"),
     ("Power-up loop, failed checks and unknown outputs after reset", ["loop_bench", "loop_reset"], "all", "{:.0f}"),
     ("Power-up loop, worst slack (ns) and routing violations", ["loop_slack", "loop_violations"], "all", "{:.3g}"),
 ]

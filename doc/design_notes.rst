@@ -321,7 +321,7 @@ Figures from ``signoff sim signoff/dorq_tank_lna.toml model`` at each corner on 
 
 The pair's DC conductance at the trimmed q code is within 0.6% of its AC conductance from the tank sweeps at every corner (``pair_dc_over_ac``). The model's IIP3 follows k3 and the gain: at ff_cold the trim picks q 10, whose smaller tail current leaves the pair at a lower overdrive, and its gain is 2.2 dB above typical.
 
-At tt the bench also runs the transistors' two-tone at -45 dBm a tone at the model's tones, which gave -12.8 dBm against the model's -12.0 dBm (row model_iip3_gap, 0.86 dB). The recorded transistor two-tone of ``make two-tone`` (2.39 and 2.40 GHz, three powers, extracted) gave -13.2 dBm.
+At tt the bench also runs the transistors' two-tone at -45 dBm a tone at the model's tones, which gave -12.8 dBm against the model's -12.0 dBm (row model_iip3_gap, 0.86 dB). The recorded transistor two-tones of ``make two-tone`` (2.39 and 2.40 GHz, three powers, extracted) gave -13.2, -17.7, -9.6 and -21.2 dBm at tt, ss_cold, ss_hot and ff_cold, so the model reads within 1.3 dB of them except at ss_hot, where it reads 2.7 dB high. There the pair is at its highest overdrive and most linear, so the parts the model leaves out weigh more, the mixer's gate capacitance on the tank above all. The model's selective-mode compression point reads high by a similar margin (-13.3 dBm at ss_hot against -17.4 dBm recorded, -18.0 against -20.2 dBm at tt in a trial run). The model gives no wide-mode linearity: the input pair's cubic from its DC sweep, with no source coil, gave a wide-mode IIP3 of -3.9 dBm at tt in a trial run against +2.9 dBm recorded, and a strong-tone run of the input pair into a shorted tank showed its gain rising, not falling, with drive. The wide mode's compression comes from the output swing, which the model does not limit.
 
 Power-up loop
 -------------
