@@ -254,7 +254,7 @@ Curves
 
 .. figure:: gain_bank_codes.png
 
-   End-to-end gain at tt in wide mode for each of the 16 bank codes, with the selective-mode curve at the trim's codes of tt (bank 8, q 15). Bench ``gain_codes``, run by ``signoff sim`` at tt on the design of commit 9dda9a2, extracted netlists with dorq_bias from its schematic. At 2.4 GHz and bank 8 it gives the same gain in both modes as the CI run's ``ac`` bench.
+   End-to-end gain at tt in wide mode for each of the 16 bank codes, with the selective-mode curve at the trim's codes of tt (bank 8, q 15). Bench ``gain_codes``, run by ``signoff sim`` at tt on the working tree after commit 9dda9a2 (whose circuit is unchanged since), extracted netlists with dorq_bias from its schematic. At 2.4 GHz and bank 8 it gives the same gain in both modes as the CI run's ``ac`` bench.
 
 .. figure:: tank_bank_codes.png
 

@@ -273,7 +273,7 @@ The model (``model/dorq_tank_lna.va``, compiled by OpenVAF through ``make model`
 
 The ``model`` bench fits it at each corner from its own runs: the trim's 16 wide-mode tank sweeps (coil, losses and capacitances, least squares on the admittance within 10% of each centre), the 16 selective-mode sweeps at the trimmed bank code (g(q) and c_pair from the admittance added to the wide-mode one, exact at the trimmed q code), a large-signal sweep of the cross pair's differential current to 0.6 V at the trimmed q code (k3 from a seventh-order odd fit), an AC run of the pin impedance and of the output current into a tank shorted by 1 nF (the input network and gm1), and a DC sweep of the input pair's current against gate voltage (gm3 over gm1). g(q) is scaled by the fitted tank's conductance over the measured one at the bank code, so the model keeps the transistors' r, which sets the selective Q and the replica's onset.
 
-Figures from ``signoff sim signoff/dorq_tank_lna.toml model`` at each corner on the working tree after commit 9dda9a2 (the four drawn cells extracted, dorq_bias from its schematic). The peak gains are the largest of a 401-point sweep from 2.2 to 2.6 GHz at the trim's codes, in the same fixture for the model and the transistors. The model's IIP3 is the mean over two tones of -50, -45 and -40 dBm at 2.395 and 2.405 GHz.
+Figures from the ``model`` bench of the CI run on a clean clone of commit 06f3365 (the four drawn cells extracted, dorq_bias from its schematic). The peak gains are the largest of a 401-point sweep from 2.2 to 2.6 GHz at the trim's codes, in the same fixture for the model and the transistors. The model's IIP3 is the mean over two tones of -50, -45 and -40 dBm at 2.395 and 2.405 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +303,11 @@ Figures from ``signoff sim signoff/dorq_tank_lna.toml model`` at each corner on 
      - -16.4
      - -6.9
      - -21.3
+   * - Model input 1 dB compression, selective (dBm)
+     - -18.0
+     - -23.5
+     - -13.3
+     - -28.4
    * - k3 of the cross pair (1/V^2)
      - 0.23
      - 0.63
@@ -321,7 +326,7 @@ Figures from ``signoff sim signoff/dorq_tank_lna.toml model`` at each corner on 
 
 The pair's DC conductance at the trimmed q code is within 0.6% of its AC conductance from the tank sweeps at every corner (``pair_dc_over_ac``). The model's IIP3 follows k3 and the gain: at ff_cold the trim picks q 10, whose smaller tail current leaves the pair at a lower overdrive, and its gain is 2.2 dB above typical.
 
-At tt the bench also runs the transistors' two-tone at -45 dBm a tone at the model's tones, which gave -12.8 dBm against the model's -12.0 dBm (row model_iip3_gap, 0.86 dB). The recorded transistor two-tones of ``make two-tone`` (2.39 and 2.40 GHz, three powers, extracted) gave -13.2, -17.7, -9.6 and -21.2 dBm at tt, ss_cold, ss_hot and ff_cold, so the model reads within 1.3 dB of them except at ss_hot, where it reads 2.7 dB high. There the pair is at its highest overdrive and most linear, so the parts the model leaves out weigh more, the mixer's gate capacitance on the tank above all. The model's selective-mode compression point reads high by a similar margin (-13.3 dBm at ss_hot against -17.4 dBm recorded, -18.0 against -20.2 dBm at tt in a trial run). The model gives no wide-mode linearity: the input pair's cubic from its DC sweep, with no source coil, gave a wide-mode IIP3 of -3.9 dBm at tt in a trial run against +2.9 dBm recorded, and a strong-tone run of the input pair into a shorted tank showed its gain rising, not falling, with drive. The wide mode's compression comes from the output swing, which the model does not limit.
+At tt the bench also runs the transistors' two-tone at -45 dBm a tone at the model's tones, which gave -12.8 dBm against the model's -12.0 dBm (row model_iip3_gap, 0.86 dB). The recorded transistor two-tones of ``make two-tone`` (2.39 and 2.40 GHz, three powers, extracted) gave -13.2, -17.7, -9.6 and -21.2 dBm at tt, ss_cold, ss_hot and ff_cold, so the model reads within 1.3 dB of them except at ss_hot, where it reads 2.7 dB high. There the pair is at its highest overdrive and most linear, so the parts the model leaves out weigh more, the mixer's gate capacitance on the tank above all. The model's selective-mode compression point reads 0.4 to 4.1 dB high against the records (-18.0 against -20.2 dBm at tt, -13.3 against -17.4 dBm at ss_hot). The model gives no wide-mode linearity: the input pair's cubic from its DC sweep, with no source coil, gave a wide-mode IIP3 of -3.9 dBm at tt in a trial run against +2.9 dBm recorded, and a strong-tone run of the input pair into a shorted tank showed its gain rising, not falling, with drive. The wide mode's compression comes from the output swing, which the model does not limit.
 
 Power-up loop
 -------------
@@ -467,4 +472,4 @@ No limit of the specification is missed, so no attempt at a missed limit has bee
 Simulation cost
 ---------------
 
-Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run: a ``kick`` run of two 50 ns transients took 40 to 60 s of CPU, against 9.8 s on the schematic. On a clean clone the whole ``.ci/run`` took 15 min 44 s on 8 cores (111 CPU minutes), of which the amplifier's ``signoff run`` took 873 s and each drawn cell's configuration 10 to 20 s. ``make crossings`` took 22 minutes and ``make two-tone`` 11 minutes on 8 cores, extracted.
+Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run: a ``kick`` run of two 50 ns transients took 40 to 60 s of CPU, against 9.8 s on the schematic. The ``model`` bench took about 8 minutes at tt (its transistor two-tone alone about 5 minutes, the loop's two runs against the model 22 s side by side) and about 2 minutes at the other corners, and the ``flow`` bench about a minute on 2 cores. On a clean clone of commit 06f3365 the whole ``.ci/run`` took 23 min 26 s on 8 cores (138 CPU minutes), of which the amplifier's rows took 1308 s, its faults 28 s and each drawn cell's configuration 10 to 20 s. ``make crossings`` took 22 minutes and ``make two-tone`` about 11 minutes a corner on 8 cores, extracted.

@@ -17,7 +17,7 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
 
 ## Results
 
-Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 130be15. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
+Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 06f3365. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -42,6 +42,7 @@ Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `ma
 | Tail current with the mode pin open (pA) |  | 553 | 447 | 1259 | 520 |
 | Model against transistors, selective peak gain (dB, model) | at most 1 | 0.04 | 0.02 | 0.03 | 0.01 |
 | IIP3, selective (dBm, model) | at least -15, stretch | -12.0 | -16.4 | -6.9 | -21.3 |
+| Input 1 dB compression, selective (dBm, model) |  | -18.0 | -23.5 | -13.3 | -28.4 |
 | IIP3, model against a transistor two-tone at -45 dBm (dB) | at most 2 | 0.86 | | | |
 | Power-up loop: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Power-up loop: worst slack (ns), routing violations | at least 0, 0 | 0.21, 0 | | | |
@@ -60,7 +61,7 @@ Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KL
 | dorq_tail_dac | 5918 | full-scale current at q 15, 2.71 to 3.96 mA |
 | dorq_cap_bank | 12388 | capacitance swing from code 0 to 15, 866 to 1153 fF |
 
-Outside CI, `make two-tone` recorded the transistor two-tone at typical and `make crossings` the crossing table, each on the schematic and on the extracted netlists (`doc/two_tone_*.rst`, `doc/crossings_*.rst`). Extracted, the selective-mode IIP3 is -13.2 dBm and the input 1 dB compression -20.2 dBm (wide mode +2.9 and -1.6 dBm), which passes the stretch row's -15 dBm on the transistors. Every row of `tune`, `ac`, `kick`, `tone` and `dac` was met at every crossing, the band edges at least 18 MHz inside their limits and the step 2.6 MHz under its limit.
+Outside CI, `make two-tone` recorded the transistor two-tone at typical, on the schematic and on the extracted netlists, and at the other three corners extracted, and `make crossings` the crossing table, on the schematic and extracted (`doc/two_tone_*.rst`, `doc/crossings_*.rst`). Extracted, the selective-mode IIP3 is -13.2 dBm at typical and -17.7, -9.6 and -21.2 dBm at ss_cold, ss_hot and ff_cold, and the input 1 dB compression -20.2 dBm at typical (wide mode +2.9 and -1.6 dBm). Every row of `tune`, `ac`, `kick`, `tone` and `dac` was met at every crossing, the band edges at least 18 MHz inside their limits and the step 2.6 MHz under its limit.
 
 Main curves at typical (`make plots`, from the `ac` bench's trim sweeps, extracted):
 
@@ -121,8 +122,8 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
     make test
 
-`make` alone runs the main benches at typical and prints their table. `make model` compiles the Verilog-A model and the replica's detector with OpenVAF. Three targets run outside the sign-off and write records into `doc/`: `make two-tone` (the transistor two-tone at typical, several minutes on the extracted netlists), `make crossings` (each block's shortest benches at the crossings of the specification's ranges) and `make plots` (the tank curves and a picture of each layout).
+`make` alone runs the main benches at typical and prints their table. `make model` compiles the Verilog-A model and the replica's detector with OpenVAF. Three targets run outside the sign-off and write records into `doc/`: `make two-tone` (the transistor two-tone at typical, or at another corner with `TWO_TONE_CORNER=ss_cold`, several minutes on the extracted netlists), `make crossings` (each block's shortest benches at the crossings of the specification's ranges) and `make plots` (the tank curves and a picture of each layout).
 
 ## Cost
 
-Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run (a `kick` run takes 40 to 60 s of CPU). The whole `signoff run` of the amplifier, with its 48 mismatch samples of `kick`, took 873 s on 8 cores, and each drawn cell's configuration 10 to 20 s. A whole `.ci/run` on a clean clone, set-up included, took 15 min 44 s (111 CPU minutes) on this 8-core machine. `make crossings` took 22 minutes and `make two-tone` 11 minutes on 8 cores, extracted.
+Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run (a `kick` run takes 40 to 60 s of CPU). The `model` bench is the longest at typical (about 8 minutes, with its transistor two-tone and the loop's run against the model), and the `flow` bench takes about a minute on 2 cores. The whole `signoff run` of the amplifier, with its 48 mismatch samples of `kick`, took 1308 s for its rows and 28 s for its faults on 8 cores, and each drawn cell's configuration 10 to 20 s. A whole `.ci/run` on a clean clone of commit 06f3365, set-up included, took 23 min 26 s (138 CPU minutes) on this 8-core machine. `make crossings` took 22 minutes and `make two-tone` 11 minutes a corner on 8 cores, extracted.
