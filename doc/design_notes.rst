@@ -333,7 +333,7 @@ Power-up loop
 
 ``rtl/dorq_q_cal.sv`` searches the q code from reset. The oscillation flag passes a two-flop synchroniser. The loop holds each code for 64 clocks of 10 ns, then samples the flag, and holds the first code at which it is set, or 15 with ``no_onset``. ``done`` enables the main tail. A search takes 64 clocks at onset 0, 576 at onset 8 and 1024 when no code oscillates.
 
-The ``loop`` bench runs the self-checking testbench (onsets 0 to 16, a replica delay of 2 to 5 clocks plus a fraction of one from a fixed seed, eight resets in mid-search, 151,358 checks) and the reset test (every input unknown at time 0, 1094 clock samples through reset, release and a whole search), the latter on the RTL and on Yosys's generic gate-level netlist with Yosys's own cell models. With the reset of q taken out in a scratch copy, the reset test counted 1094 unknown samples on each. The ``flow`` bench runs the stock OpenROAD flow on sky130hd with the ss -40 C 1.60 V and ff -40 C 1.95 V libraries (the nearest outside the 1.71 to 1.89 V supply, and -40 C is the slower ss corner and the tighter ff hold corner here) and a 5% derate. It gave a worst setup slack of 5.11 ns (slow) and hold slack of 0.21 ns (fast), no routing violation, 65 cells and 761 um2 of cells on a 50 x 50 um die.
+The ``loop`` bench runs the self-checking testbench (onsets 0 to 16, a replica delay of 2 to 5 clocks plus a fraction of one from a fixed seed, eight resets in mid-search, 151,358 checks) and the reset test (every input unknown at time 0, 1094 clock samples through reset, release and a whole search), the latter on the RTL and on Yosys's generic gate-level netlist with Yosys's own cell models. With the reset of q taken out in a scratch copy, the reset test counted 1094 unknown samples on each. Icarus models no metastability, so a synchroniser cut to one flop passes the testbench (0 failures in a scratch copy); a settle count cut short (206 failures) and a missing ``no_onset`` (66) are caught. The ``flow`` bench runs the stock OpenROAD flow on sky130hd with the ss -40 C 1.60 V and ff -40 C 1.95 V libraries (the nearest outside the 1.71 to 1.89 V supply, and -40 C is the slower ss corner and the tighter ff hold corner here) and a 5% derate. It gave a worst setup slack of 5.11 ns (slow) and hold slack of 0.21 ns (fast), no routing violation, 65 cells and 761 um2 of cells on a 50 x 50 um die.
 
 At tt the ``model`` bench also runs the loop in Icarus under ``d_cosim`` against the model as the replica, with g(q) scaled by 1 / (1 - 1 / 2.5), so the replica starts to oscillate where the main tank reaches the trim's Q ratio. The detector is a second Verilog-A module (``model/dorq_replica_detector.va``), the mean square of the replica's swing over 5 ns against a 50 mV peak. A seeded ``trrandom`` current of 1.4 uA rms, about the tank's own thermal noise, starts the oscillation. The code bus drives the replica's q0 to q3 by pin name through a ``dac_bridge``, and the bench reads the code on those pins. At the trimmed bank code (8) the replica never oscillates and the loop holds 15 with ``no_onset``, as the trim gives 15 with a Q ratio of 2.52, only 1% over the ratio. At bank code 0 the loop holds 9, which is the trim's code there (row loop_model_code, difference 0). With the code bus reversed in that deck (q0 first), the loop held 12 at bank code 0, a difference of 3, so the row catches the slip of DR19.
 
