@@ -4,7 +4,6 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
-from pathlib import Path
 
 import lna
 

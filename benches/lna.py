@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -45,6 +46,12 @@ def simulate(name, text):
     if done.returncode != 0 or ERRORS.search(log):
         found = ERRORS.search(log)
         cli.fail(f"ngspice failed on {name}.sp (exit {done.returncode}): {found.group(0).strip() if found else 'see its log'}")
+
+
+def simulate_all(decks, jobs_variable):
+    """Run (name, text) decks side by side, as many at a time as the environment variable says (default 1)."""
+    with ThreadPoolExecutor(max_workers=int(os.environ.get(jobs_variable, "1"))) as pool:
+        list(pool.map(lambda item: simulate(*item), decks))
 
 
 def read(name):

@@ -1,12 +1,11 @@
 import os
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import lna
 import replica
-from measure import MeasureError, cli, fit, iip3, rf, tone, trim
-from two_tone import OPTIONS, SINGLE_STOP, SINGLE_WINDOW, emf_amplitude
+from measure import MeasureError, cli, fit, iip3, rf, trim
+from two_tone import OPTIONS, SINGLE_STOP, emf_amplitude, output, tone_gains
 
 LOW, HIGH = 2.395e9, 2.405e9
 SETTLE, WINDOW = 20e-9, 100e-9
@@ -111,12 +110,7 @@ def compression_control(bank, q_code, power, name):
 
 
 def compression_point():
-    gains = []
-    for index, power in enumerate(COMPRESSION):
-        plot = lna.read(f"model_single_{index}.raw")
-        amplitude, _ = tone.fit_tone(plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)"), HIGH,
-                                     SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
-        gains.append(tone.tone_gain_db(amplitude, emf_amplitude(power)))
+    gains = tone_gains([f"model_single_{index}.raw" for index in range(len(COMPRESSION))], COMPRESSION, HIGH)
     return iip3.compression_point(list(COMPRESSION), gains)
 
 
@@ -130,9 +124,7 @@ TONES = {"emf_ac": 0, "itest_ac": 0, "tone_freq": f"{HIGH:g}", "second_freq": f"
 
 
 def intercept(name, power):
-    plot = lna.read(f"{name}.raw")
-    levels = iip3.two_tone_levels(plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)"), LOW, HIGH,
-                                  SETTLE, SETTLE + WINDOW, 100.0)
+    levels = iip3.two_tone_levels(*output(f"{name}.raw"), LOW, HIGH, SETTLE, SETTLE + WINDOW, 100.0)
     return iip3.iip3_dbm(power, *levels)
 
 
@@ -201,8 +193,7 @@ def loop_cases(bank, q_code, parameters, tank):
     decks = [(f"loop{suffix}", replica.deck(f"loop{suffix}", model_card({**values, "g_scale": 1 / (1 - 1 / trim.RATIO)}),
                                             case_bank, image))
              for suffix, (case_bank, _, values) in cases.items()]
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("MODEL_JOBS", "1"))) as pool:
-        list(pool.map(lambda item: lna.simulate(*item), decks))
+    lna.simulate_all(decks, "MODEL_JOBS")
 
     figures, gaps = {}, []
     for suffix, (case_bank, trimmed, _) in cases.items():
@@ -240,9 +231,7 @@ def main():
         decks.append(("transistor_two_tone", lna.deck(f"transistors, two tones of {TRANSISTOR_POWER} dBm", TONES,
                                                       two_tone_control(bank, q_code, TRANSISTOR_POWER, "transistor_two_tone"),
                                                       OPTIONS)))
-    workers = int(os.environ.get("MODEL_JOBS", "1"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda item: lna.simulate(*item), decks))
+    lna.simulate_all(decks, "MODEL_JOBS")
 
     try:
         gains = {name: peak_gain_db(f"{name}.raw") for name in ("model_sel", "transistor_sel", "model_wide", "transistor_wide")}

@@ -2,7 +2,7 @@ import os
 import subprocess
 
 import lna
-from measure import cli, trim
+from measure import cli
 
 RTL = lna.ROOT / "rtl" / "dorq_q_cal.sv"
 OSDI = [lna.ROOT / "build" / "model" / f"{name}.osdi" for name in ("dorq_tank_lna", "dorq_replica_detector")]

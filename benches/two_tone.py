@@ -1,8 +1,6 @@
 import json
 import math
-import os
 from datetime import datetime, timezone
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -64,12 +62,18 @@ def intercepts(mode):
             "slope_im3": iip3.slope(POWERS[mode], products)}
 
 
-def compression(mode):
+def tone_gains(names, powers, frequency):
+    """Gain of each one-tone run (raw file names, tone powers) over the last SINGLE_WINDOW of its record."""
     gains = []
-    for power in COMPRESSION[mode]:
-        time, voltage = output(f"single_{mode}_{power}.raw")
-        amplitude, _ = tone.fit_tone(time, voltage, HIGH, SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
+    for name, power in zip(names, powers):
+        time, voltage = output(name)
+        amplitude, _ = tone.fit_tone(time, voltage, frequency, SINGLE_STOP - SINGLE_WINDOW, SINGLE_STOP, harmonics=3)
         gains.append(tone.tone_gain_db(amplitude, emf_amplitude(power)))
+    return gains
+
+
+def compression(mode):
+    gains = tone_gains([f"single_{mode}_{power}.raw" for power in COMPRESSION[mode]], COMPRESSION[mode], HIGH)
     try:
         point = iip3.compression_point(list(COMPRESSION[mode]), gains)
     except MeasureError as error:
@@ -83,9 +87,7 @@ def main():
     for mode in LEVELS:
         decks += [(f"two_tone_{mode}_{power}", two_tone_deck(mode, power, bank, q_code)) for power in POWERS[mode]]
         decks += [(f"single_{mode}_{power}", compression_deck(mode, power, bank, q_code)) for power in COMPRESSION[mode]]
-    workers = int(os.environ.get("TWO_TONE_JOBS", "1"))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        list(pool.map(lambda item: lna.simulate(*item), decks))
+    lna.simulate_all(decks, "TWO_TONE_JOBS")
 
     figures = [("bank_code", bank), ("q_code", q_code)]
     try:
