@@ -437,6 +437,15 @@ Devices without bottom contacts off their cell's centre
 Bench runs outside signoff
    A fit run by hand with ngspice gave gm1 of 22.4 mS at tt where ``signoff sim`` gave 26.2 mS from the same deck. Cause: signoff runs ngspice in its hsa compatibility mode, which reads the extracted netlists' scale option, and a bare run does not. Fix: every figure in these notes comes from ``signoff sim`` or ``signoff run``.
 
+Tank fit without a resonance
+   The first model run stopped at bank code 0 with "not a parallel resonance". Cause: the first guess fitted the susceptance against omega and 1/omega, columns some 20 decades apart, and the least-squares solver lost the smaller one. Fix: both columns in omega over the centre's.
+
+One-tone sweep short of compression
+   At ss_hot the model's gain fell by only 0.76 dB up to -15 dBm, the top of the transistors' sweep, and the bench stopped. Cause: the pair is most linear there. Fix: the model's own sweep runs to 0 dBm, which costs seconds on the model.
+
+Replica records of 41 MB
+   Each run of the loop against the replica wrote every accepted step of a 10.5 us transient. Fix: ``.options interp`` saves one point a nanosecond, while the step stays at most 20 ps, and the held code came out the same.
+
 Empty seed in the replica deck
    The loop's run against the model stopped with a segmentation fault in ngspice on its first step. Cause: signoff sets SIGNOFF_SEED empty for a run without mismatch, and the deck wrote ``.options seed=`` with no value. Fix: seed 1 when the variable is empty.
 

@@ -77,7 +77,7 @@ The plan was reviewed once before design work, against the specification and its
      - The first cut's transistor two-tone at tt gives -20.2 dBm in selective mode, 5 dB short of the stretch row, because the cross pair's cubic term sets the selective-mode linearity.
      - Removes the stretch row
      - The cross pair is 20 um at L 0.3 um with a 3.4 mA DAC full scale (units 46 um x 1 um), about twice the first cut's overdrive. The transistor two-tone at tt gives -13.0 dBm in selective mode on the schematic and -13.2 dBm extracted, within 13.2 mW, with r at q 15 of 0.818 at ff_cold and bank code 0, extracted. The attempts are in the design notes.
-     - ``make two-tone`` (a record outside CI), ``ac`` (``r_full``, ``r_full_b0``, row q_ratio), ``kick`` with mismatch
+     - ``make two-tone`` (records outside CI, at each corner), ``model`` (the stretch row iip3 at each corner, row model_iip3_gap at tt), ``ac`` (``r_full``, ``r_full_b0``, row q_ratio), ``kick`` with mismatch
    * - DR17
      - A model fitted on small-signal benches alone reads the IIP3 up to 20 dB high, and a signed agreement of -2.5 dB would pass a maximum of 1.0.
      - A fault passes unseen

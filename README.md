@@ -17,7 +17,7 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
 
 ## Results
 
-Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 06f3365. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
+Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 06f3365. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every analog figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
