@@ -10,8 +10,8 @@ Vtank tank 0 {vdd}
 
 * the driven mode node is left unused, so the DAC's own mode pin floats
 Xbias iref bias_p bias_n dac_ref vdd 0 dorq_bias
-Xdac tail dac_ref q0 q1 q2 q3 mode_open vdd 0 dorq_tail_dac
-Xpair tank tank tail 0 dorq_cross_pair
+Xdac tail0 tail1 tail2 tail3 dac_ref q0 q1 q2 q3 mode_open vdd 0 dorq_tail_dac
+Xpair tank tank tail0 tail1 tail2 tail3 0 dorq_cross_pair
 Rgate_p bias_p 0 1g
 Rgate_n bias_n 0 1g
 

@@ -1,21 +1,34 @@
 set cell dorq_cross_pair
 
-# sizes, each device
+# fingers left to right, device and bit; each bit's fingers mirror about the centre line
+# and its a and b share a centroid, except bit 0, one finger a side across the centre
+set order {a3 b3 b3 a3 a1 b1 b3 a3 a2 b2 b2 a2 a3 a3 a0 b0 b3 b3 b2 a2 a2 b2 b3 b3 b1 a1 a3 a3 a3 b3}
+
+# sizes, each finger
 set l 0.3
-set finger_w 5
-set nf 4
+set finger_w 1.33
 
 set dummy_gap 0.27
 set tap_width 0.6
 
-# A B B A in groups of nf/2 fingers; the groups meet on tail diffusion,
-# so each group needs an even finger count
-if {$nf % 4 != 0} {
-    puts stderr "nf $nf: the common-centroid groups need nf to be a multiple of 4"
-    quit -noprompt
+# tail buses: bit 3 above out_n, bits 2 and 1 below out_p and bit 0 a stub,
+# so that 8 source columns cross out_n and 7 cross out_p
+set bus_y {1 -2.7 2 -1.96 3 1.96}
+set bus_w 0.44
+set stub_end -1.5
+
+# even columns are drains, shared only by fingers of one device,
+# odd columns sources, shared only by fingers of one bit
+set fingers [llength $order]
+for {set c 1} {$c < $fingers} {incr c} {
+    set left [lindex $order [expr {$c - 1}]]
+    set right [lindex $order $c]
+    set part [expr {$c % 2 ? 1 : 0}]
+    if {[string index $left $part] ne [string index $right $part]} {
+        puts stderr "column $c joins $left and $right"
+        quit -noprompt
+    }
 }
-set group [expr {$nf / 2}]
-set fingers [expr {2 * $nf}]
 
 file delete -force $cell.mag
 load $cell
@@ -36,7 +49,6 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# column centre and finger centre, counted from the left
 proc column {c} {
     global pitch fingers
     expr {($c - $fingers / 2.0) * $pitch}
@@ -46,25 +58,30 @@ proc finger {k} {
     expr {($k - ($fingers - 1) / 2.0) * $pitch}
 }
 
-# via1 on a finger column, with the metal1 patch that its enclosure needs
-proc column_via {x y1 y2} {
-    rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
-    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+# the device on a drain column, and the bit on a source column
+proc drain_device {c} {
+    global order fingers
+    string index [lindex $order [expr {min($c, $fingers - 1)}]] 0
+}
+proc source_bit {c} {
+    global order
+    string index [lindex $order $c] 1
 }
 
-# metal1 to metal3 on a gate strap
-proc gate_stack {x y} {
-    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
+# metal2 to metal3, with the metal2 pad that via2 needs
 proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc vertical {x y1 y2} {
-    rect m3 [expr {$x - 0.22}] $y1 [expr {$x + 0.22}] $y2
+# a column up to metal2 and along it to y
+proc column_riser {c y} {
+    global via_half
+    set x [column $c]
+    rect m1 [expr {$x - 0.13}] [expr {-$via_half - 0.03}] [expr {$x + 0.13}] [expr {$via_half + 0.03}]
+    rect via1 [expr {$x - 0.13}] -$via_half [expr {$x + 0.13}] $via_half
+    rect m2 [expr {$x - 0.13}] [expr {-$via_half - 0.03}] [expr {$x + 0.13}] [expr {$via_half + 0.03}]
+    rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $y
 }
 
 proc tap_strip {x1 y1 x2 y2} {
@@ -75,26 +92,21 @@ proc tap_strip {x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
+proc pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
-    port make
+    port make $index
 }
 
-# rows: drains of A low, tail in the middle, drains of B high, gate straps above and below
+# the generator puts each finger's gate contacts 0.16 to 0.39 um beyond the diffusion;
+# straps cover them and lead straight into the tank line over them
 set half [expr {$finger_w / 2.0}]
-set row [expr {($finger_w - 0.6) / 3.0}]
-set a_row [list [expr {-$half + 0.1}] [expr {-$half + 0.1 + $row}]]
-set tail_row [list [expr {-$row / 2}] [expr {$row / 2}]]
-set b_row [list [expr {$half - 0.1 - $row}] [expr {$half - 0.1}]]
-set a_mid [expr {-$half + 0.1 + $row / 2}]
-set b_mid [expr {$half - 0.1 - $row / 2}]
+set via_half [expr {$half - 0.165}]
 set strap_in [expr {$half + 0.16}]
-set strap_out [expr {$half + 0.56}]
-set stack_y [expr {$half + 0.36}]
-set line_in [expr {$half + 0.9}]
-set line_out [expr {$half + 1.4}]
-set ring_in [expr {$half + 1.7}]
+set strap_out [expr {$half + 0.49}]
+set stack_y [expr {$half + 0.325}]
+set line_in [expr {$stack_y - 0.22}]
+set line_out [expr {$stack_y + 0.22}]
 
 # active fingers and a dummy at each end; the finger pitch follows from the cell's width,
 # whose outer column centres lie 0.145 um inside the diffusion edge
@@ -109,73 +121,66 @@ foreach side {-1 1} name {MDL MDR} {
     identify $name
 }
 
-# finger groups and their nets: tail on even columns, drains on odd ones
-set groups [list 0 $group $group [expr {3 * $group}] [expr {3 * $group}] $fingers]
-proc column_device {c} {
-    global group
-    if {$c < $group || $c > 3 * $group} {return a}
-    return b
+# tank lines: out_n above the fingers, out_p below
+set left [expr {[column 0] - 0.275}]
+set right [expr {[column $fingers] + 0.275}]
+rect m3 $left $line_in $right $line_out
+rect m3 $left -$line_in $right -$line_out
+
+# drain columns: the gates of a go up to out_n and their drains down to out_p, b the other way,
+# so both gate crossings are the same via stack
+for {set c 0} {$c <= $fingers} {incr c 2} {
+    set drain_y [expr {[drain_device $c] eq "a" ? -$stack_y : $stack_y}]
+    set gate_y [expr {-$drain_y}]
+    set side [expr {$gate_y > 0 ? 1 : -1}]
+    set x [column $c]
+    set x1 [expr {$c > 0 ? [finger [expr {$c - 1}]] - 0.145 : $x - 0.16}]
+    set x2 [expr {$c < $fingers ? [finger $c] + 0.145 : $x + 0.16}]
+    rect m1 $x1 [expr {$side * $strap_in}] $x2 [expr {$side * $strap_out}]
+    rect via1 [expr {$x - 0.13}] [expr {$gate_y - 0.13}] [expr {$x + 0.13}] [expr {$gate_y + 0.13}]
+    via2 $x $gate_y
+
+    column_riser $c $drain_y
+    via2 $x $drain_y
 }
 
-# tail strap and drain straps
-set left [column 0]
-set right [column $fingers]
-set drain_out [expr {$left - 0.5}]
-rect m2 [expr {$left - 0.2}] [lindex $tail_row 0] [expr {$right + 0.2}] [lindex $tail_row 1]
-rect m2 [expr {$drain_out - 0.22}] [lindex $a_row 0] [expr {[column [expr {$group - 1}]] + 0.2}] [lindex $a_row 1]
-rect m2 [expr {[column [expr {3 * $group + 1}]] - 0.2}] [lindex $a_row 0] [expr {-$drain_out + 0.22}] [lindex $a_row 1]
-rect m2 [expr {[column [expr {$group + 1}]] - 0.2}] [lindex $b_row 0] [expr {[column [expr {3 * $group - 1}]] + 0.2}] [lindex $b_row 1]
-for {set c 0} {$c <= $fingers} {incr c} {
-    if {$c % 2 == 0} {
-        set span $tail_row
-    } elseif {[column_device $c] eq "a"} {
-        set span $a_row
-    } else {
-        set span $b_row
+# a gate contact left free on the far side is below metal1's minimum area, so each gets a patch
+for {set k 0} {$k < $fingers} {incr k} {
+    set side [expr {[string index [lindex $order $k] 0] eq "a" ? -1 : 1}]
+    set x [finger $k]
+    rect m1 [expr {$x - 0.145}] [expr {$side * $strap_in}] [expr {$x + 0.145}] [expr {$side * ($strap_in + 0.29)}]
+}
+
+# source columns to their tails
+set bus_span {}
+for {set c 1} {$c < $fingers} {incr c 2} {
+    set bit [source_bit $c]
+    if {$bit == 0} {
+        column_riser $c $stub_end
+        continue
     }
-    column_via [column $c] [expr {[lindex $span 0] + 0.08}] [expr {[lindex $span 1] - 0.08}]
+    set y [dict get $bus_y $bit]
+    column_riser $c $y
+    via2 [column $c] $y
+    dict lappend bus_span $bit [column $c]
 }
-
-# gate straps, one above and one below each group
-foreach {first last} $groups {
-    set x1 [expr {[finger $first] - 0.145}]
-    set x2 [expr {[finger [expr {$last - 1}]] + 0.145}]
-    rect m1 $x1 $strap_in $x2 $strap_out
-    rect m1 $x1 -$strap_in $x2 -$strap_out
+dict for {bit xs} $bus_span {
+    set y [dict get $bus_y $bit]
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.22}] [expr {$y - $bus_w / 2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.22}] [expr {$y + $bus_w / 2}]
 }
-
-# tank lines: out_n above the pair, out_p below
-rect m3 [expr {$drain_out - 0.22}] $line_in [expr {-$drain_out + 0.22}] $line_out
-rect m3 [expr {$drain_out - 0.22}] -$line_in [expr {-$drain_out + 0.22}] -$line_out
-
-# gates of A up to out_n, drains of A down to out_p
-foreach x [list [column 1] [column [expr {$fingers - 1}]]] {
-    gate_stack $x $stack_y
-    gate_stack $x -$stack_y
-    vertical $x [expr {-$stack_y - 0.22}] $line_out
-}
-foreach x [list $drain_out [expr {-$drain_out}]] {
-    via2 $x $a_mid
-    vertical $x -$line_out [expr {$a_mid + 0.22}]
-}
-
-# gate of B down to out_p, drain of B up to out_n
-set x [column [expr {$group + 1}]]
-gate_stack $x $stack_y
-gate_stack $x -$stack_y
-vertical $x -$line_out [expr {$stack_y + 0.22}]
-set x [column [expr {3 * $group - 1}]]
-via2 $x $b_mid
-vertical $x [expr {$b_mid - 0.22}] $line_out
 
 # substrate ring
 set ring_x [expr {$dummy_x + $dummy_half + 0.4}]
 set outer_x [expr {$ring_x + $tap_width}]
-set outer_y [expr {$ring_in + $tap_width}]
-tap_strip -$outer_x -$outer_y $outer_x -$ring_in
-tap_strip -$outer_x $ring_in $outer_x $outer_y
-tap_strip -$outer_x -$outer_y -$ring_x $outer_y
-tap_strip $ring_x -$outer_y $outer_x $outer_y
+set ring_top [expr {[dict get $bus_y 3] + $bus_w / 2 + 0.4}]
+set ring_bottom [expr {[dict get $bus_y 1] - $bus_w / 2 - 0.4}]
+set top [expr {$ring_top + $tap_width}]
+set bottom [expr {$ring_bottom - $tap_width}]
+tap_strip -$outer_x $bottom $outer_x $ring_bottom
+tap_strip -$outer_x $ring_top $outer_x $top
+tap_strip -$outer_x $bottom -$ring_x $top
+tap_strip $ring_x $bottom $outer_x $top
 
 # dummies: gate, source and drain on the ring
 set inner [expr {$dummy_x - $pitch / 2 - 0.115}]
@@ -184,10 +189,16 @@ foreach side {-1 1} {
 }
 
 # ports, in the schematic's order
-pin out_p m3 -0.5 -$line_out 0.5 -$line_in
-pin out_n m3 -0.5 $line_in 0.5 $line_out
-pin tail m2 -0.5 [lindex $tail_row 0] 0.5 [lindex $tail_row 1]
-pin vss m1 -0.5 -$outer_y 0.5 -$ring_in
+set tail0_x [column [expr {$fingers / 2}]]
+pin out_p 1 m3 -0.5 -$line_out 0.5 -$line_in
+pin out_n 2 m3 -0.5 $line_in 0.5 $line_out
+pin tail0 3 m2 [expr {$tail0_x - 0.13}] $stub_end [expr {$tail0_x + 0.13}] [expr {$stub_end + 0.2}]
+foreach bit {1 2 3} {
+    set y [dict get $bus_y $bit]
+    set x [lindex [dict get $bus_span $bit] 0]
+    pin tail$bit [expr {$bit + 3}] m3 $x [expr {$y - $bus_w / 2}] [expr {$x + 0.5}] [expr {$y + $bus_w / 2}]
+}
+pin vss 7 m1 -0.5 $bottom 0.5 $ring_bottom
 
 writeall force $cell $pair_dev $dummy_dev
 gds write $cell.gds

@@ -224,7 +224,7 @@ set bottom [expr {-0.5 * $slot_pitch}]
 set ceiling [expr {($count - 0.5) * $slot_pitch}]
 tap $tap_x [expr {$bottom - 0.3}] [expr {$tap_x + 0.6}] [expr {$ceiling + 0.3}]
 
-# switches beside the array, sources towards the buses, drains towards the tail trunk
+# switches beside the array, sources towards the buses, drains out to a tail pad each
 set sw_half [expr {$switch_finger / 2.0}]
 set wide_box [measure $switch([expr {$bits - 1}])]
 set wide_half [expr {([lindex $wide_box 2] - [lindex $wide_box 0]) / 2.0}]
@@ -270,8 +270,8 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     rect m2 [expr {$stack_x - 0.8}] $source0 $right $source1
     rect m2 $left $drain0 $tail_x1 $drain1
     via_field via2 $tail_x0 $drain0 $tail_x1 $drain1
-    if {$bit == 0} {set tail_low $drain0}
-    set tail_high $drain1
+    rect m3 $tail_x0 $drain0 $tail_x1 $drain1
+    set tail_pin($bit) [list [expr {($tail_x0 + $tail_x1) / 2.0}] [expr {($drain0 + $drain1) / 2.0}]]
 
     # source up to metal4 and across the other buses to its own, between the units' drain vias
     set jump0 [expr {$source1 - 2.0}]
@@ -286,7 +286,6 @@ for {set bit 0} {$bit < $bits} {incr bit} {
     set bus_low($bit) [expr {min($bus_low($bit), $jump0)}]
     set bus_high($bit) [expr {max($bus_high($bit), $jump1)}]
 }
-rect m3 $tail_x0 $tail_low $tail_x1 $tail_high
 foreach bit $bus_order {
     rect m3 [expr {$bus_x($bit) - $bus_half($bit)}] $bus_low($bit) [expr {$bus_x($bit) + $bus_half($bit)}] $bus_high($bit)
 }
@@ -423,14 +422,16 @@ rect mcon [expr {$rail_x0 + 0.2}] [expr {$rail_y - 0.1}] [expr {$trunk_x0 - 0.8}
 via1 $rinvert_a $res_end_y
 
 # ports, in the schematic's order
-pin tail 1 m3 [expr {($tail_x0 + $tail_x1) / 2.0}] [expr {($tail_low + $tail_high) / 2.0}]
-pin dac_ref 2 m2 [expr {$dac_ref_x + 0.8}] $dac_ref_y
 for {set bit 0} {$bit < $bits} {incr bit} {
-    pin q$bit [expr {$bit + 3}] m1 {*}$gate_pin($bit)
+    pin tail$bit [expr {$bit + 1}] m3 {*}$tail_pin($bit)
 }
-pin mode [expr {$bits + 3}] m3 [expr {$mode_x0 + 0.4}] [track mode]
-pin vdd [expr {$bits + 4}] m2 $rinvert_a $res_end_y
-pin vss [expr {$bits + 5}] m2 [expr {($trunk_x0 + $trunk_x1) / 2.0}] [expr {$top / 2.0}]
+pin dac_ref [expr {$bits + 1}] m2 [expr {$dac_ref_x + 0.8}] $dac_ref_y
+for {set bit 0} {$bit < $bits} {incr bit} {
+    pin q$bit [expr {$bits + $bit + 2}] m1 {*}$gate_pin($bit)
+}
+pin mode [expr {2 * $bits + 2}] m3 [expr {$mode_x0 + 0.4}] [track mode]
+pin vdd [expr {2 * $bits + 3}] m2 $rinvert_a $res_end_y
+pin vss [expr {2 * $bits + 4}] m2 [expr {($trunk_x0 + $trunk_x1) / 2.0}] [expr {$top / 2.0}]
 
 writeall force $cell {*}[cellname list children $cell]
 gds write $cell

@@ -23,14 +23,19 @@ Xdecap_mos vss decap_gate vss vss sky130_fd_pr__nfet_01v8 W=750 L=4 nf=150 ad=10
 
 * tank loading
 Xbank out_p out_n bank0 bank1 bank2 bank3 vdd vss dorq_cap_bank
-Xcross out_p out_n tail vss dorq_cross_pair
-Xdac tail dac_ref q0 q1 q2 q3 mode vdd vss dorq_tail_dac
+* one tail a q bit, so every slice of the cross pair runs at the full-scale current density
+Xcross out_p out_n tail0 tail1 tail2 tail3 vss dorq_cross_pair
+Xdac tail0 tail1 tail2 tail3 dac_ref q0 q1 q2 q3 mode vdd vss dorq_tail_dac
 Xbias iref rf_p rf_n dac_ref vdd vss dorq_bias
 
 * estimated wire loads between blocks
 Cwire_out_p out_p vss 20f
 Cwire_out_n out_n vss 20f
-Cwire_tail tail vss 10f
+* four tail wires of the one they replace, each as long
+Cwire_tail0 tail0 vss 10f
+Cwire_tail1 tail1 vss 10f
+Cwire_tail2 tail2 vss 10f
+Cwire_tail3 tail3 vss 10f
 Cwire_dac_ref dac_ref vss 15f
 Cwire_rf_p rf_p vss 10f
 Cwire_rf_n rf_n vss 10f

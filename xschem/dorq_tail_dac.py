@@ -19,7 +19,7 @@ BITS = 4
 
 def array(sheet):
     unit_width = UNIT_FINGER * UNIT_FINGERS
-    tail, gates, grounds = [], [], []
+    gates, grounds = [], []
     x = 0
     for bit in range(BITS):
         units = 2 ** bit
@@ -27,9 +27,9 @@ def array(sheet):
         sheet.pin(x - 80, -250, f"q{bit}", "in")
         sheet.wire((x - 80, -250), (x - 20, -250), net=f"q{bit}")
         sheet.label(x + 20, -250, "vss")
-        sheet.wire((x + 20, -280), (x + 20, -340), net="tail")
+        sheet.wire((x + 20, -280), (x + 20, -340), net=f"tail{bit}")
+        sheet.pin(x + 20, -340, f"tail{bit}", "inout", turn=3)
         sheet.wire((x + 20, -220), (x + 20, -80), net=f"sink{bit}")
-        tail.append(x + 20)
         drains = []
         for unit in range(units):
             xs = x + PITCH * unit
@@ -47,8 +47,6 @@ def array(sheet):
         x += PITCH * units + 120
 
     right = x
-    sheet.bus(-340, tail + [right], net="tail")
-    sheet.pin(right, -340, "tail", "inout", turn=0)
     sheet.bus(60, gates + [right], net="sink_gate")
     sheet.label(right, 60, "sink_gate")
     sheet.bus(100, grounds + [right], net="vss")
