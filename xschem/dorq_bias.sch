@@ -16,11 +16,9 @@ N 180 0 180 100 {lab=iref}
 N 180 100 220 100 {lab=iref}
 N -160 -110 -160 -180 {lab=dac_ref}
 N -160 -180 -160 -240 {lab=dac_ref}
-N -160 -180 -80 -180 {lab=dac_ref}
 N 260 70 260 -90 {lab=share}
 N 260 -90 260 -140 {lab=share}
 N 260 -140 260 -170 {lab=share}
-N 260 -90 340 -90 {lab=share}
 N 220 -200 200 -200 {lab=share}
 N 200 -200 200 -140 {lab=share}
 N 200 -140 260 -140 {lab=share}
@@ -41,7 +39,6 @@ N 740 0 860 0 {lab=gate_line}
 N 860 0 1000 0 {lab=gate_line}
 N 1000 0 1120 0 {lab=gate_line}
 N 740 0 740 70 {lab=gate_line}
-N 860 0 860 70 {lab=gate_line}
 N 1000 0 1000 -30 {lab=gate_line}
 N 1120 0 1120 -30 {lab=gate_line}
 N 1000 -90 1000 -240 {lab=bias_p}
@@ -50,12 +47,10 @@ N 20 130 20 220 {lab=vss}
 N 260 130 260 220 {lab=vss}
 N 560 130 560 220 {lab=vss}
 N 740 130 740 220 {lab=vss}
-N 860 130 860 220 {lab=vss}
 N 20 220 260 220 {lab=vss}
 N 260 220 400 220 {lab=vss}
 N 400 220 560 220 {lab=vss}
 N 560 220 740 220 {lab=vss}
-N 740 220 860 220 {lab=vss}
 N 400 220 400 280 {lab=vss}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=iref}
 C {devices/opin.sym} -160 -240 3 0 {name=p4 lab=dac_ref}
@@ -85,10 +80,6 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -180 -80 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/capa.sym} -80 -150 0 0 {name=Cwire_dac_ref
-m=1
-value=15f}
-C {devices/lab_pin.sym} -80 -120 2 0 {name=l3 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 100 0 0 {name=Mshare
 W=16
 L=1
@@ -119,10 +110,6 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 -200 2 0 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/capa.sym} 340 -60 0 0 {name=Cwire_share
-m=1
-value=5f}
-C {devices/lab_pin.sym} 340 -30 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -200 0 0 {name=Mpsource
 W=20
 L=1
@@ -154,9 +141,6 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 100 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 100 0 0 {name=Cgate model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
-C {devices/capa.sym} 860 100 0 0 {name=Cwire_gate_line
-m=1
-value=20f}
 C {sky130_fd_pr/res_high_po.sym} 1000 -60 0 0 {name=Rbias_p
 W=0.35
 L=23
@@ -187,6 +171,5 @@ One finger runs a fifth weaker per finger than M1.} 480 180 0 0 0.2 0.2 {}
 T {Cgate 25 x 25 um: RF ground on the gate line} 700 260 0 0 0.2 0.2 {}
 T {Rbias 0.35 x 23 um: 20 kohm or more at every
 corner keeps their noise current at the gates low} 960 -340 0 0 0.2 0.2 {}
-T {estimated wire loads} -120 -60 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 500 -140 0 0 {name=l11 sig_type=std_logic lab=share}
 C {devices/lab_wire.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=gate_line}
