@@ -6,8 +6,9 @@ from measure.errors import MeasureError
 
 __all__ = ["RATIO", "pick_bank", "pick_q", "choose_codes"]
 
-# selective-mode loaded Q over the wide-mode Q that the trim aims for
-RATIO = 2.5
+# selective-mode loaded Q over the wide-mode Q that the trim aims for; 2.2 rather than 2.5 keeps r
+# near 0.55, which buys the cold corners about 2 dB of IIP3 and stays 10% above the 2.0 that is required
+RATIO = 2.2
 
 
 def pick_bank(centres, target=2.4e9) -> int:

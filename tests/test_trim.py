@@ -35,24 +35,26 @@ def selective(q_of_code, unstable=()):
     }
 
 
-def test_q_reaches_at_code_9():
-    assert pick_q(8.0, selective(lambda code: 11.5 + code)) == 9
+def test_q_reaches_at_code_7():
+    # 2.2 times 8.0 is 17.6, first reached by 11.5 + 7
+    assert pick_q(8.0, selective(lambda code: 11.5 + code)) == 7
 
 
 def test_q_ratio_is_applied():
     assert pick_q(8.0, selective(lambda code: 11.5 + code), ratio=2.0) == 5
-    assert pick_q(6.0, selective(lambda code: 11.5 + code)) == 4
+    assert pick_q(6.0, selective(lambda code: 11.5 + code)) == 2
+    assert pick_q(8.0, selective(lambda code: 11.5 + code), ratio=2.5) == 9
 
 
 def test_q_skips_unstable_codes():
-    codes = selective(lambda code: 11.5 + code, unstable=(5, 9, 10))
-    assert pick_q(8.0, codes) == 11
+    codes = selective(lambda code: 11.5 + code, unstable=(5, 7, 8))
+    assert pick_q(8.0, codes) == 9
 
 
 def test_q_zero_resistance_is_unstable():
     codes = selective(lambda code: 11.5 + code)
-    codes[9] = Resonance(f0=2.4e9, q=20.5, r_peak=0.0, z_peak=800.0)
-    assert pick_q(8.0, codes) == 10
+    codes[7] = Resonance(f0=2.4e9, q=18.5, r_peak=0.0, z_peak=800.0)
+    assert pick_q(8.0, codes) == 8
 
 
 def test_q_none_reaches():
@@ -77,6 +79,6 @@ def test_codes_come_from_the_picked_bank():
         asked.append(bank)
         return selective(lambda code: 7.0 + 0.1 * bank + 1.5 * code)
 
-    # bank 9 sits at 2.39 GHz with a wide Q of 7.9, so q 8 is the first to reach 2.5 times it
-    assert choose_codes(wide, selective_at) == (9, 8)
+    # bank 9 sits at 2.39 GHz with a wide Q of 7.9, so q 7 is the first to reach 2.2 times it
+    assert choose_codes(wide, selective_at) == (9, 7)
     assert asked == [9]
