@@ -47,9 +47,10 @@ build/model/%.osdi: model/%.va
 	openvaf $< -o $@
 
 # main benches at the typical corner, mismatch left out
-benches: netlist
-	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0 --out build/benches
-	@cat build/benches/spec/table.md
+# layouts first, because the drawn cells are simulated as extracted. The table is printed even when a row fails.
+benches: netlist layout
+	signoff sim signoff/dorq_tank_lna.toml $(BENCHES) --corner tt --samples 0 --out build/benches; \
+	status=$$?; cat build/benches/spec/table.md || exit 1; exit $$status
 
 # plots of the typical corner for the README, and a picture of each layout
 plots: netlist layout

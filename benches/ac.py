@@ -7,11 +7,12 @@ PROBES = "v(out_p) v(out_n) v(emf) v(primary)"
 
 def main():
     bank, q_code, wide_tank, q_wide, selective_tank, resonances = lna.channel_trim()
-    top = lna.tank_sweeps("top", [("sel", {"mode": 1, "bank": 0, "qcode": 15}), ("wide", {"mode": 0, "bank": 0})])
+    top_wide = lna.tank_impedance(lna.read("trim_bank_0.raw"))
+    top_sel = lna.tank_sweeps("top", [("sel", {"mode": 1, "bank": 0, "qcode": 15}, lna.sweep_like("trim_bank_0.raw"))])["sel"]
 
-    control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}", "alterparam mode = 0", "reset",
+    control = [*lna.code_lines({"bank": bank, "qcode": q_code, "mode": 0}),
                SPOT, f"write gain_wide.raw {PROBES}", "destroy all",
-               "alterparam mode = 1", "reset",
+               *lna.code_lines({"mode": 1}),
                SPOT, f"write gain_sel.raw {PROBES}", "destroy all",
                "noise v(out_p,out_n) vemf lin 201 2.3g 2.5g", "setplot noise1", "write noise.raw inoise_spectrum"]
     lna.simulate("end_to_end", lna.deck("gain, match and noise at the trimmed codes", {"emf_ac": 1, "itest_ac": 0}, control))
@@ -38,8 +39,8 @@ def main():
     figures["r_full"] = 1 - g_full / g_wide
 
     # r at q 15 where the tank loss is least, bank code 0 at its own centre
-    f_top = lna.resonance(*top["wide"], "wide mode, bank code 0").f0
-    figures["r_full_b0"] = 1 - lna.conductance_at(*top["sel"], f_top) / lna.conductance_at(*top["wide"], f_top)
+    f_top = lna.resonance(*top_wide, "wide mode, bank code 0").f0
+    figures["r_full_b0"] = 1 - lna.conductance_at(*top_sel, f_top) / lna.conductance_at(*top_wide, f_top)
     figures["f_centre_ghz"] = q_wide.f0 / 1e9
     figures["q_wide"] = q_wide.q
     figures["q_sel"] = resonances[q_code].q

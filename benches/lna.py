@@ -10,7 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, cli, raw, rf, tank, trim  # noqa: E402
 
-SWEEP = "ac lin 2001 1.6g 3.6g"
+# the trim finds each peak in the band, then sweeps a window about it
+COARSE_SWEEP = "ac lin 101 1.6g 3.6g"
+WINDOW_POINTS = 401
 TARGET = 2.4e9
 DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
@@ -66,14 +68,40 @@ def tank_impedance(plot):
     return plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)")
 
 
+def sweep(start, stop, points=WINDOW_POINTS):
+    return f"ac lin {points} {start:.10g} {stop:.10g}"
+
+
+def sweep_like(name):
+    """An ac sweep over the points of a written raw file, for a sweep to be set against it."""
+    frequency = read(name).scale
+    return sweep(frequency[0], frequency[-1], len(frequency))
+
+
+DRIVERS = {"bank": [f"vbank{bit}" for bit in range(4)], "qcode": [f"vq{bit}" for bit in range(4)], "mode": ["vmode"]}
+
+
+def code_lines(params):
+    """Control lines that set the code drivers for an ac or noise run.
+
+    The drivers' dc values are altered in place of alterparam and reset, because a reset parses the
+    extracted netlist again and cost 0.7 s a sweep. A transient still needs alterparam, since it
+    follows the drivers' pwl.
+    """
+    lines = ["let level_high = @vbench[dc]"]
+    for name, value in params.items():
+        for bit, source in enumerate(DRIVERS[name]):
+            lines.append(f"alter {source} dc = " + ("$&level_high" if int(value) >> bit & 1 else "0"))
+    return lines
+
+
 def tank_sweeps(prefix, settings):
-    """Tank impedance for each (name, params) in settings, one ngspice run, one raw file each."""
+    """Tank impedance for each (name, params, sweep) in settings, one ngspice run, one raw file each."""
     control = []
-    for name, params in settings:
-        control += [f"alterparam {key} = {value}" for key, value in params.items()]
-        control += ["reset", SWEEP, f"write {prefix}_{name}.raw v(out_p) v(out_n)", "destroy all"]
+    for name, params, analysis in settings:
+        control += [*code_lines(params), analysis, f"write {prefix}_{name}.raw v(out_p) v(out_n)", "destroy all"]
     simulate(prefix, deck(f"tank impedance, {prefix}", {"emf_ac": 0, "itest_ac": 1}, control))
-    return {name: tank_impedance(read(f"{prefix}_{name}.raw")) for name, _ in settings}
+    return {name: tank_impedance(read(f"{prefix}_{name}.raw")) for name, _, _ in settings}
 
 
 def resonance(frequency, impedance, what):
@@ -83,14 +111,28 @@ def resonance(frequency, impedance, what):
         cli.fail(f"{what}: {error}")
 
 
+def window_sweep(frequency, impedance, what):
+    try:
+        return sweep(*tank.window(tank.resonance(frequency, impedance)))
+    except MeasureError as error:
+        cli.fail(f"{what}: {error}")
+
+
 def channel_trim():
-    """The trim's codes, with the sweeps that fed it."""
-    wide_tank = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}) for code in range(16)])
+    """The trim's codes, with the sweeps that fed it.
+
+    The selective sweeps run on the points of the trimmed bank code's wide sweep, so that the model
+    can take the pair's admittance as a difference of the two.
+    """
+    coarse = tank_sweeps("trim_coarse", [(code, {"mode": 0, "bank": code}, COARSE_SWEEP) for code in range(16)])
+    windows = {code: window_sweep(*coarse[code], f"wide mode, bank code {code}, coarse sweep") for code in coarse}
+    wide_tank = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}, windows[code]) for code in range(16)])
     wide = {code: resonance(*wide_tank[code], f"wide mode, bank code {code}") for code in wide_tank}
     selective_tank, selective = {}, {}
 
     def selective_at(bank):
-        selective_tank.update(tank_sweeps("trim_q", [(code, {"mode": 1, "bank": bank, "qcode": code}) for code in range(16)]))
+        settings = [(code, {"mode": 1, "bank": bank, "qcode": code}, windows[bank]) for code in range(16)]
+        selective_tank.update(tank_sweeps("trim_q", settings))
         selective.update({code: resonance(*selective_tank[code], f"selective mode, q code {code}") for code in selective_tank})
         return selective
 

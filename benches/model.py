@@ -55,8 +55,8 @@ def input_pair_dc(q_code):
 
 
 def cross_pair_dc(q_code):
-    lines = ["Xdac tail dac_ref q0 q1 q2 q3 mode vdd 0 dorq_tail_dac",
-             "Xcross out_p out_n tail 0 dorq_cross_pair",
+    lines = ["Xdac tail0 tail1 tail2 tail3 dac_ref q0 q1 q2 q3 mode vdd 0 dorq_tail_dac",
+             "Xcross out_p out_n tail0 tail1 tail2 tail3 0 dorq_cross_pair",
              "Vswing swing 0 0",
              "Eout_p tap_p vdd swing 0 0.5",
              "Eout_n tap_n vdd swing 0 -0.5",
@@ -101,7 +101,7 @@ def peak_gain_db(name):
 def two_tone_control(bank, q_code, power, name):
     amplitude = f"{emf_amplitude(power):.6g}"
     return [f"alterparam tone_amp = {amplitude}", f"alterparam second_amp = {amplitude}", *codes(bank, q_code, 1),
-            f"tran 2p {SETTLE + WINDOW:g} 0 2p", f"write {name}.raw v(out_p) v(out_n)"]
+            f"tran 2p {SETTLE + WINDOW:g} 0 4p", f"write {name}.raw v(out_p) v(out_n)"]
 
 
 def compression_control(bank, q_code, power, name):
@@ -182,7 +182,8 @@ def loop_cases(bank, q_code, parameters, tank):
     """
     cases = {"": (bank, q_code, parameters)}
     if bank != 0:
-        top_tank = lna.tank_sweeps("loop_top", [(code, {"mode": 1, "bank": 0, "qcode": code}) for code in range(16)])
+        points = lna.sweep_like("trim_bank_0.raw")
+        top_tank = lna.tank_sweeps("loop_top", [(code, {"mode": 1, "bank": 0, "qcode": code}, points) for code in range(16)])
         top = {code: lna.resonance(*top_tank[code], f"selective mode, bank code 0, q code {code}") for code in top_tank}
         wide_top = lna.tank_impedance(lna.read("trim_bank_0.raw"))
         top_code = trim.pick_q(lna.resonance(*wide_top, "wide mode, bank code 0").q, top, trim.RATIO)

@@ -11,7 +11,7 @@ def main():
     bank, q_code, *_ = lna.channel_trim()
     control = [f"alterparam bank = {bank}", f"alterparam qcode = {q_code}"]
     for mode, level in (("wide", 0), ("sel", 1)):
-        control += [f"alterparam mode = {level}", "reset", f"tran 2p {STOP:g} 0 4p",
+        control += [f"alterparam mode = {level}", "reset", f"tran 2p {STOP:g} 0 6p",
                     f"write tone_{mode}.raw v(out_p) v(out_n) v(emf)", "destroy all"]
     params = {"emf_ac": 0, "itest_ac": 0, "tone_amp": f"{EMF_AMPLITUDE:.6g}", "tone_freq": f"{lna.TARGET:g}"}
     lna.simulate("tone", lna.deck("2.4 GHz tone at -40 dBm, each mode", params, control))

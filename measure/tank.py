@@ -6,7 +6,10 @@ import numpy as np
 
 from measure.errors import MeasureError, checked_record
 
-__all__ = ["Resonance", "resonance"]
+__all__ = ["Resonance", "resonance", "window"]
+
+# half-span of a narrow sweep, in -3 dB widths of the resonance
+WINDOW_WIDTHS = 1.2
 
 
 @dataclass(frozen=True)
@@ -62,3 +65,21 @@ def resonance(freq, z) -> Resonance:
 
     r_peak = float(np.interp(f0, freq, z.real))
     return Resonance(f0=float(f0), q=float(f0 / (f_high - f_low)), r_peak=r_peak, z_peak=float(z_peak))
+
+
+def window(resonance, widths=WINDOW_WIDTHS):
+    """Start and stop of a narrow sweep about a resonance: f0 plus and minus `widths` -3 dB widths.
+
+    The -3 dB points lie half a width from f0, so a window of more than half a
+    width on each side holds both, with room for a centre and Q that a coarse
+    sweep gave.
+    """
+    f0, q = resonance.f0, resonance.q
+    if not (np.isfinite(f0) and np.isfinite(q) and f0 > 0 and q > 0):
+        raise MeasureError(f"no window about a resonance at {f0:g} Hz with Q {q:g}")
+    if not widths > 0.5:
+        raise MeasureError(f"a window of {widths:g} widths each side misses the -3 dB points")
+    half = widths * f0 / q
+    if half >= f0:
+        raise MeasureError(f"a window of {widths:g} widths about {f0:g} Hz with Q {q:g} reaches 0 Hz")
+    return f0 - half, f0 + half
