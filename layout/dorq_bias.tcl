@@ -15,10 +15,17 @@ set ref_res_l 4
 set feed_w 0.35
 set feed_l 23
 set cap_side 25
+set psource_finger 3.1
+set sink_finger 1
+set sink_nf 5
+set casc_finger 3.2
+set shift_res_l 19.3
 
 # floorplan
 # the pfet row sits high enough for its nwell and gate strap to clear the replica's top gate strap
 set diff_gap 0.27
+# the replica's gate straps meet in a metal1 link between it and its right dummy
+set link_gap 0.5
 set p_row_y 6.6
 set res_clear 1.5
 set cap_clear 1.34
@@ -37,12 +44,16 @@ set ref_dev [nfet $mirror_finger $mirror_l $ref_nf]
 set share_dev [nfet $mirror_finger $mirror_l $share_nf]
 set n_dummy [nfet $mirror_finger $mirror_l 1]
 set pdiode_dev [pfet $mirror_finger $mirror_l $pdiode_nf]
-set psource_dev [pfet $mirror_finger $mirror_l $psource_nf]
+set psource_dev [pfet $psource_finger $mirror_l $psource_nf]
 set p_dummy [pfet $mirror_finger $mirror_l 1]
+set psource_dummy [pfet $psource_finger $mirror_l 1]
+set sink_dev [nfet $sink_finger $mirror_l $sink_nf]
 set replica_dev [nfet $replica_finger $replica_l $replica_nf]
 set replica_dummy [nfet $replica_finger $replica_l 1]
+set casc_dev [nfet $casc_finger $replica_l 1]
 set ref_res [device sky130_fd_pr__res_high_po_0p69 w $ref_res_w l $ref_res_l guard 0]
 set feeds [device sky130_fd_pr__res_high_po_0p35 w $feed_w l $feed_l nx 4 guard 0]
+set shift_res [device sky130_fd_pr__res_high_po_0p35 w $feed_w l $shift_res_l guard 0]
 set cap [device sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side]
 
 load $cell -silent
@@ -122,6 +133,7 @@ proc stripe_pitch {device nf} {
 }
 set mirror_pitch [stripe_pitch $ref_dev $ref_nf]
 set replica_pitch [stripe_pitch $replica_dev $replica_nf]
+set casc_pitch [stripe_pitch $casc_dev 1]
 
 # devices left to right from x, diffusions diff_gap apart; returns the next free x
 proc row {x y devices} {
@@ -148,15 +160,12 @@ proc finger {name k} {
     expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}
 }
 
-# sources on even stripes at one side of the centre line, drains on odd ones at the other
-proc stripe_vias {name y half source_side} {
+# vias on the source stripes (even) and the drain stripes (odd), each over its own span
+proc stripe_vias {name source drain} {
     global placed
     set nf [lindex $placed($name) 1]
     for {set k 0} {$k <= $nf} {incr k} {
-        set side [expr {$k % 2 ? -$source_side : $source_side}]
-        set y0 [expr {$y + $side * 0.3}]
-        set y1 [expr {$y + $side * ($half - 0.2)}]
-        stripe_via [stripe $name $k] [expr {min($y0, $y1)}] [expr {max($y0, $y1)}]
+        stripe_via [stripe $name $k] {*}[expr {$k % 2 ? $drain : $source}]
     }
 }
 
@@ -168,26 +177,36 @@ proc tie_dummy {name y half via_y} {
     pad via1 [expr {($x0 + $x1) / 2.0}] $via_y 0.26
 }
 
-# rows: the reference diode beside its mirror with the m1 replica at the end, bottoms aligned,
-# and the pfet mirror above in one nwell
+# rows: the reference diode, its mirrors and the shift sink, then the m1 replica and its cascode,
+# and the pfet mirror above in one nwell. The shift sink is aligned at the top with the mirror to share
+# its gate strap, and every other device is aligned at the bottom.
 set n_half [expr {$mirror_finger / 2.0}]
+set sink_y [expr {$n_half - $sink_finger / 2.0}]
 set replica_half [expr {$replica_finger / 2.0}]
 set replica_y [expr {$replica_half - $n_half}]
 set replica_top [expr {$replica_y + $replica_half}]
+set casc_y [expr {$casc_finger / 2.0 - $n_half}]
 set x [row 0 0 [list MDN0 $n_dummy 1 $mirror_pitch Mref $ref_dev $ref_nf $mirror_pitch \
-    Mshare $share_dev $share_nf $mirror_pitch MDN1 $n_dummy 1 $mirror_pitch]]
-set n_end [row $x $replica_y [list MDR0 $replica_dummy 1 $replica_pitch \
-    Mreplica $replica_dev $replica_nf $replica_pitch MDR1 $replica_dummy 1 $replica_pitch]]
+    Mshare $share_dev $share_nf $mirror_pitch]]
+set x [row $x $sink_y [list Mshift $sink_dev $sink_nf $mirror_pitch]]
+set x [row $x 0 [list MDN1 $n_dummy 1 $mirror_pitch]]
+set x [row $x $replica_y [list MDR0 $replica_dummy 1 $replica_pitch \
+    Mreplica $replica_dev $replica_nf $replica_pitch]]
+set x [row [expr {$x - $diff_gap + $link_gap}] $replica_y [list MDR1 $replica_dummy 1 $replica_pitch]]
+set n_end [row $x $casc_y [list Mcasc $casc_dev 1 $casc_pitch]]
 set n_end [expr {$n_end - $diff_gap}]
-set p_end [row 0 $p_row_y [list MDP0 $p_dummy 1 $mirror_pitch Mpdiode $pdiode_dev $pdiode_nf $mirror_pitch \
-    Mpsource $psource_dev $psource_nf $mirror_pitch MDP1 $p_dummy 1 $mirror_pitch]]
+set p_source_y [expr {$p_row_y - $n_half + $psource_finger / 2.0}]
+set p_top [expr {$p_source_y + $psource_finger / 2.0}]
+set x [row 0 $p_row_y [list MDP0 $p_dummy 1 $mirror_pitch Mpdiode $pdiode_dev $pdiode_nf $mirror_pitch]]
+set p_end [row $x $p_source_y [list Mpsource $psource_dev $psource_nf $mirror_pitch \
+    MDP1 $psource_dummy 1 $mirror_pitch]]
 set p_end [expr {$p_end - $diff_gap}]
 
 # rails: substrate taps under the nfets, nwell taps over the pfets
 set vss_y0 [expr {-$n_half - 1.3}]
 set vss_y1 [expr {-$n_half - 0.7}]
-set vdd_y0 [expr {$p_row_y + $n_half + 0.7}]
-set vdd_y1 [expr {$p_row_y + $n_half + 1.3}]
+set vdd_y0 [expr {$p_top + 0.7}]
+set vdd_y1 [expr {$p_top + 1.3}]
 tap psd psc 0 $vss_y0 $n_end $vss_y1
 rect nwell -0.4 [expr {$p_row_y - $n_half - 0.5}] [expr {$p_end + 0.4}] [expr {$vdd_y1 + 0.4}]
 tap nsd nsc 0 $vdd_y0 $p_end $vdd_y1
@@ -196,29 +215,28 @@ tap nsd nsc 0 $vdd_y0 $p_end $vdd_y1
 rect m2 0 $vss_y0 $n_end -0.2
 rect via1 0.2 [expr {-$n_half - 1.13}] [expr {$n_end - 0.2}] [expr {-$n_half - 0.87}]
 rect m2 0 [expr {$p_row_y + 0.2}] $p_end $vdd_y1
-rect via1 0.2 [expr {$p_row_y + $n_half + 0.87}] [expr {$p_end - 0.2}] [expr {$p_row_y + $n_half + 1.13}]
+rect via1 0.2 [expr {$vdd_y0 + 0.17}] [expr {$p_end - 0.2}] [expr {$vdd_y1 - 0.17}]
 
 foreach name {Mref Mshare} {
-    stripe_vias $name 0 $n_half -1
+    stripe_vias $name {-0.8 -0.3} {0.3 0.8}
 }
-foreach name {Mpdiode Mpsource} {
-    stripe_vias $name $p_row_y $n_half 1
-}
+set p_drain_vias [list [expr {$p_row_y - 0.8}] [expr {$p_row_y - 0.3}]]
+stripe_vias Mpdiode [list [expr {$p_row_y + 0.3}] [expr {$p_row_y + 0.8}]] $p_drain_vias
+stripe_vias Mpsource [list [expr {$p_row_y + 0.3}] [expr {$p_top - 0.2}]] $p_drain_vias
 foreach name {MDN0 MDN1} {
     tie_dummy $name 0 $n_half -0.55
 }
 foreach name {MDR0 MDR1} {
     tie_dummy $name $replica_y $replica_half -0.55
 }
-foreach name {MDP0 MDP1} {
-    tie_dummy $name $p_row_y $n_half [expr {$p_row_y + 0.55}]
-}
+tie_dummy MDP0 $p_row_y $n_half [expr {$p_row_y + 0.55}]
+tie_dummy MDP1 $p_source_y [expr {$psource_finger / 2.0}] [expr {$p_row_y + 0.55}]
 
-# gate straps: iref above the nfet mirror, share below the pfet mirror
+# gate straps: iref above the nfet mirror and the shift sink, share below the pfet mirror
 set strap_in 0.16
 set strap_out 0.56
 rect m1 [expr {[stripe Mref 0] + 0.165}] [expr {$n_half + $strap_in}] \
-    [expr {[stripe Mshare $share_nf] - 0.165}] [expr {$n_half + $strap_out}]
+    [expr {[stripe Mshift $sink_nf] - 0.165}] [expr {$n_half + $strap_out}]
 rect m1 [expr {[stripe Mpdiode 0] + 0.165}] [expr {$p_row_y - $n_half - $strap_out}] \
     [expr {[stripe Mpsource $psource_nf] - 0.165}] [expr {$p_row_y - $n_half - $strap_in}]
 
@@ -248,22 +266,52 @@ set x [stripe Mshare 3]
 rect m2 [expr {$x - 0.2}] $n_drain0 [expr {$x + 0.2}] $p_drain1
 pad via1 $x [expr {$p_row_y - $n_half - 0.36}] 0.26
 
-# m1 replica: sources down to the strap, gates onto the drain stripe, drain up to the pfet source's drain.
+# shift sink: each source drops onto the substrate strap below the finger, the drains join above the sources
+set sink_bottom [expr {$sink_y - $sink_finger / 2.0}]
+stripe_vias Mshift [list [expr {$sink_bottom + 0.08}] [expr {$sink_bottom + 0.34}]] \
+    [list [expr {$sink_bottom + 0.58}] [expr {$sink_bottom + 0.84}]]
+for {set k 0} {$k <= $sink_nf} {incr k 2} {
+    set x [stripe Mshift $k]
+    rect m2 [expr {$x - 0.16}] -0.2 [expr {$x + 0.16}] [expr {$sink_bottom + 0.37}]
+}
+set sink_drain_y0 [expr {$sink_bottom + 0.55}]
+set sink_drain_y1 [expr {$sink_bottom + 1.1}]
+drain_strap Mshift $sink_drain_y0 $sink_drain_y1
+
+# m1 replica: sources down to the strap, drain over to the cascode.
 # At L 0.15 the generator puts the gate contacts of alternate fingers at the top and the bottom,
-# so both sides are strapped.
+# so both sides are strapped and joined by a link beside the right source.
 foreach k {0 2} {
     stripe_via [stripe Mreplica $k] -0.8 -0.3
 }
-set x [stripe Mreplica 1]
 set gate0 [expr {[finger Mreplica 0] - 0.145}]
 set gate1 [expr {[finger Mreplica 1] + 0.145}]
 set replica_bottom [expr {$replica_y - $replica_half}]
-rect m1 $gate0 [expr {$replica_top + $strap_in}] $gate1 [expr {$replica_top + $strap_out}]
-rect m1 [expr {$x - 0.115}] [expr {$replica_top - 0.1}] [expr {$x + 0.115}] [expr {$replica_top + 0.2}]
-rect m1 $gate0 [expr {$replica_bottom - 0.45}] $gate1 [expr {$replica_bottom - $strap_in}]
-rect m1 [expr {$x - 0.115}] [expr {$replica_bottom - 0.2}] [expr {$x + 0.115}] [expr {$replica_bottom + 0.1}]
-stripe_via $x [expr {$replica_top - 1.1}] [expr {$replica_top - 0.3}]
-rect m2 [expr {$x - 0.2}] [expr {$replica_top - 1.2}] [expr {$x + 0.2}] $p_drain1
+set link_x [expr {([stripe Mreplica $replica_nf] + [stripe MDR1 0]) / 2.0}]
+rect m1 $gate0 [expr {$replica_top + $strap_in}] [expr {$link_x + 0.1}] [expr {$replica_top + $strap_out}]
+rect m1 $gate0 [expr {$replica_bottom - 0.45}] [expr {$link_x + 0.1}] [expr {$replica_bottom - $strap_in}]
+rect m1 [expr {$link_x - 0.1}] [expr {$replica_bottom - 0.45}] [expr {$link_x + 0.1}] [expr {$replica_top + $strap_out}]
+set replica_drain_y0 0.2
+set replica_drain_y1 0.9
+stripe_via [stripe Mreplica 1] $replica_drain_y0 $replica_drain_y1
+
+# cascode: source to the replica's drain, drain up to the pfet source's drain, gate to the nwell tap
+set casc_bottom [expr {$casc_y - $casc_finger / 2.0}]
+set casc_top [expr {$casc_y + $casc_finger / 2.0}]
+stripe_via [stripe Mcasc 0] $replica_drain_y0 $replica_drain_y1
+rect m2 [expr {[stripe Mreplica 1] - 0.16}] [expr {$replica_drain_y0 - 0.03}] \
+    [expr {[stripe Mcasc 0] + 0.16}] [expr {$replica_drain_y1 + 0.03}]
+set x [stripe Mcasc 1]
+set casc_drain_y0 [expr {$replica_drain_y1 + 0.4}]
+stripe_via $x $casc_drain_y0 [expr {$casc_top - 0.2}]
+rect m2 [expr {$x - 0.16}] [expr {$casc_drain_y0 - 0.03}] [expr {$x + 0.16}] $p_drain1
+rect m2 [stripe Mpsource [expr {$psource_nf - 1}]] $p_drain0 [expr {$x + 0.16}] $p_drain1
+set vdd_x [expr {$n_end + 0.6}]
+set x [finger Mcasc 0]
+rect m1 [expr {$x - 0.145}] [expr {$casc_top + $strap_in}] [expr {$vdd_x + 0.1}] [expr {$casc_top + 0.39}]
+rect m1 [expr {$x - 0.2}] [expr {$casc_bottom - 0.45}] [expr {$x + 0.2}] [expr {$casc_bottom - $strap_in}]
+rect m1 [expr {$vdd_x - 0.1}] [expr {$casc_top + $strap_in}] [expr {$vdd_x + 0.1}] $vdd_y1
+rect m1 [expr {$p_end - 0.2}] $vdd_y0 [expr {$vdd_x + 0.1}] $vdd_y1
 
 # dac reference resistor at the left edge, its lower end on the diode's drain strap
 set ref_pad [expr {$ref_res_l / 2.0 + 1.0}]
@@ -291,10 +339,17 @@ set trunk_x [stripe Mshare [expr {$share_nf / 2}]]
 rect m3 [expr {$trunk_x - 0.5}] $vss_y0 [expr {$trunk_x + 0.5}] [expr {$plate_y0 + 0.1}]
 via_field via2 [expr {$trunk_x - 0.5}] $vss_y0 [expr {$trunk_x + 0.5}] -0.2
 
-# gate line on metal3, clear of the capacitor, from the pfet source's drain strap up to the feeds
+# gate line on metal3, clear of the capacitor, from the shift sink's drain strap past the replica's
+# gate strap up to the feeds
 set line_x [expr {$capm_x1 + $cap_clear + 0.3}]
-set line_y0 [expr {($p_drain0 + $p_drain1) / 2.0}]
+set line_y0 [expr {$sink_drain_y1 - 0.2}]
 via2 $line_x $line_y0
+set replica_gate_x [expr {($gate0 + $link_x) / 2.0}]
+set replica_gate_y [expr {$replica_top + 0.36}]
+via1 $replica_gate_x $replica_gate_y
+rect m2 [expr {$line_x - 0.2}] [expr {$replica_gate_y - 0.16}] [expr {$replica_gate_x + 0.16}] \
+    [expr {$replica_gate_y + 0.16}]
+via2 $line_x $replica_gate_y
 set tongue_y [expr {$capm_y0 + 1.0}]
 rect m4 [expr {$capm_x1 - 1.5}] $tongue_y [expr {$line_x + 0.3}] [expr {$tongue_y + 2.0}]
 via3 $line_x [expr {$tongue_y + 1.0}]
@@ -321,7 +376,23 @@ foreach bar {1 2} {
     rect m2 [expr {$x - 0.16}] $feed_high [expr {$x + 0.16}] [expr {$feed_high + 1.0}]
     lappend bias_x $x
 }
-rect m2 [expr {$line_x - 0.3}] [expr {$feed_low - 0.2}] [expr {[lindex $bias_x 1] + 0.16}] [expr {$feed_low + 0.2}]
+
+# level shift beside the feeds: its lower end on the feeds' bar, its upper end down to the pfet
+# source's drain on metal3
+set shift_box [measure $shift_res]
+set shift_pad [expr {$shift_res_l / 2.0 + 1.0}]
+set shift_x [expr {$feed_x + [lindex $feed_box 2] + $res_clear - [lindex $shift_box 0]}]
+set shift_high [expr {$feed_low + 2 * $shift_pad}]
+place $shift_res Rshift $shift_x [expr {$feed_low + $shift_pad}]
+via1 $shift_x $feed_low
+via1 $shift_x $shift_high
+rect m2 [expr {$shift_x - 0.16}] [expr {$shift_high - 0.7}] [expr {$shift_x + 0.16}] $shift_high
+via2 $shift_x [expr {$shift_high - 0.5}]
+set top_y [expr {($p_drain0 + $p_drain1) / 2.0}]
+via2 $shift_x $top_y
+rect m3 [expr {$shift_x - 0.3}] $top_y [expr {$shift_x + 0.3}] [expr {$shift_high - 0.5}]
+
+rect m2 [expr {$line_x - 0.3}] [expr {$feed_low - 0.2}] [expr {$shift_x + 0.16}] [expr {$feed_low + 0.2}]
 via2 $line_x $feed_low
 rect m3 [expr {$line_x - 0.3}] $line_y0 [expr {$line_x + 0.3}] [expr {max($feed_low, $tongue_y + 1.0)}]
 
