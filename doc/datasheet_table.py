@@ -31,6 +31,7 @@ LINES = [
     ("Trimmed bank code and Q code", ["ac.bank_code", "ac.q_code"], "all", "{:.0f}"),
     ("r at q 15, 2.4 GHz and bank code 0", ["ac.r_full", "ac.r_full_b0"], "all", "{:.2f}"),
     ("DAC full scale at q 15 (uA)", ["dac_full_scale"], "all", "{:.0f}"),
+    ("Tail headroom at q 15, sink drain less its saturation voltage (V)", ["tail_headroom"], "all", "{:.2f}"),
     ("DAC steps, least and most (LSB)", ["dac_step_min", "dac_step_max"], "all", "{:.3f}"),
     ("Model agreement, selective peak gain (dB)", ["model_agreement"], "all", "{:.2f}"),
     ("IIP3, selective, model (dBm)", ["iip3"], "all", "{:.1f}"),

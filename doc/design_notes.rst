@@ -121,7 +121,7 @@ The cascode M2 is 80 um. In a width sweep it passes 98% of the signal current of
 Q window and linearity
 ----------------------
 
-The cross pair is 20 um (4 x 5 um) a side at L 0.3 um, fed by a DAC of 15 units of 230 uA at 27 C (3.4 mA at q 15). ``ac`` prints r_full, the pair's negative conductance over the tank loss at q 15 and 2.4 GHz, and r_full_b0, the same at bank code 0 and its own centre, where the tank loss is least. The kick row allows r up to about 0.93 at every code. The budget keeps r_full_b0 at most 0.82 at ff_cold and r_full at least 0.53 at ss_hot (Q ratio 2.13). In the CI run on the extracted netlists r_full_b0 was 0.818 at ff_cold and r_full 0.546 at ss_hot.
+The cross pair is 20 um a side at L 0.3 um, in four slices of 1, 2, 4 and 8 fingers of 1.33 um, each on the tail of its own q bit, fed by a DAC of 15 units of 230 uA at 27 C (3.4 mA at q 15). Until the slices (see Linearity at every corner) it was one pair of 4 x 5 um fingers on one tail, and the sizing below was done on that pair. ``ac`` prints r_full, the pair's negative conductance over the tank loss at q 15 and 2.4 GHz, and r_full_b0, the same at bank code 0 and its own centre, where the tank loss is least. The kick row allows r up to about 0.93 at every code. The budget keeps r_full_b0 at most 0.82 at ff_cold and r_full at least 0.53 at ss_hot (Q ratio 2.13). In the CI run on the extracted netlists r_full_b0 was 0.818 at ff_cold and r_full 0.546 at ss_hot.
 
 In selective mode the pair's cubic term, not the input stage, sets the linearity. Its third-order term falls as the square of the overdrive, so the first cut's pair (18 um at L 0.15 um, 1.9 mA) was traded for about twice the overdrive at about 1.8 times the current. A DC sweep of the pair's differential current over plus and minus 0.2 V, fitted to fifth order, gave a third-order intercept of 1.07 V peak across the tank for the first cut and 2.48 V for the design, both at typical with an ideal tail at the full scale, 7.3 dB apart. The tail node then sits at 0.57 V at tt and 0.41 V at ss_hot. The attempts, all on the schematic:
 
@@ -172,6 +172,83 @@ In selective mode the pair's cubic term, not the input stage, sets the linearity
      - the design
 
 L 0.3 um spreads the pair's gm less over the corners than L 0.15 um at the same overdrive (a DC sweep gave 1.29 against 1.35 from ss_hot to ff_cold), and each width between 20 and 28 um at L 0.3 um put the ratio of r_full_b0 at ff_cold to r_full at ss_hot between 1.47 and 1.49, against the 1.49 that the budget allows. The window is therefore used to its edge, and the trim at tt takes q 15. The transistor two-tone of ``make two-tone`` is recorded below, on the schematic and on the extracted netlists. Over 24 mismatch samples at tt and at ff_cold the worst kick decay was 3.2e-4 (ff_cold, extracted, CI run), against the 0.1 allowed.
+
+Linearity at every corner
+-------------------------
+
+In selective mode the output intercept of the tank is A^2 = (4/3) (1 - r) / (r k3), with r the pair's negative conductance over the tank loss and k3 the cubic term of the pair's differential current over its linear term. The trim holds r near its target at every corner, so the input-referred IIP3 follows k3 and the gain. With one pair on one tail, the cold corners lost twice: the PTAT reference gives less current at -40 C while the pair's gm per ampere is higher, so the trim reached its Q ratio with fewer tail units (q 11 at ss_cold, q 10 at ff_cold), and at that lower current the pair's overdrive was low. The large-signal sweep shows how steeply k3 rises as the code falls: at ff_cold k3 was 0.28 per V^2 at q 15 but 0.64 at q 11 and 1.01 at q 10. M1's current, 25% above its PTAT share at ff_cold, added about 1.4 dB of gain there.
+
+The candidates were screened on the schematic, each with the ``ac``, ``model`` and ``power`` benches at the four corners (``signoff sim ... --schematic``), a DC sweep of the cross pair with its DAC to plus and minus 0.6 V (k3 from a seventh-order odd fit, as the model takes it) and a ``headroom`` run at ss_hot. k3 is given at the trimmed q code. Headroom is the tail node less a sink unit's saturation voltage (the ``headroom`` bench). The screening netlists were edited copies of the cells and are not kept; the chosen design is in the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - k3 at the trimmed code, tt / ss_cold / ss_hot / ff_cold (1/V^2)
+     - r at q 15, ff_cold code 0 / ss_hot
+     - Headroom at ss_hot (V)
+     - Power at tt (mW)
+     - Model IIP3, tt / ss_cold / ss_hot / ff_cold (dBm)
+   * - One pair on one tail (the design before)
+     - 0.21 / 0.34 / 0.12 / 0.64
+     - 0.827 / 0.522
+     - 0.124
+     - 13.05
+     - -12.0 / -13.7 / -5.8 / -19.6
+   * - Slices at full-scale density (four slices of 1, 2, 4 and 8 fingers of 1.33 um a side, each on its bit's sinks)
+     - 0.22 / 0.34 / 0.13 / 0.32
+     - 0.824 / 0.513
+     - 0.096
+     - 13.03
+     - -12.1 / -14.5 / -5.6 / -16.9
+   * - Slices, with 15% more full-scale current in narrower slices (1.15 um)
+     - 0.14 / 0.24 / not fitted / 0.28
+     - 0.771 / 0.465
+     - 0.005
+     - 13.94
+     - -7.5 / -10.5 / model stopped / -15.4
+   * - Slices, 30% more current (1.1 um)
+     - 0.11 / 0.18 / not fitted / 0.21
+     - 0.771 / 0.454
+     - -0.040
+     - 14.83
+     - -5.4 / -8.3 / model stopped / -14.1
+   * - Slices, trim target 2.2
+     - 0.22 / 0.34 / 0.13 / 0.32
+     - 0.824 / 0.513
+     - 0.096
+     - 13.03
+     - -12.1 / -12.5 / -5.6 / -15.1
+   * - Slices, M1's replica cascoded behind a level shift
+     - 0.22 / 0.34 / 0.13 / 0.32
+     - 0.829 / 0.513
+     - 0.096
+     - 13.17
+     - -12.2 / -15.3 / -5.9 / -15.3
+   * - Slices, trim target 2.2, cascoded replica (chosen)
+     - 0.22 / 0.34 / 0.13 / 0.32
+     - 0.829 / 0.513
+     - 0.096
+     - 13.17
+     - -12.2 / -13.6 / -5.9 / -13.6
+   * - Source-degenerated pair, 60 um, 96 ohm of res_generic_po a side, 1.5 times the current (pair sweep only)
+     - 0.05 / 0.14 / 0.04 / 0.22 at codes 15, 11, 15, 11
+     - g at q 15 spreads 1.42 from ss_hot to ff_cold, against 1.28 before
+     - tail 0.27 V at q 15
+     - about 16 by estimate
+     - not run: over the window
+   * - Source-degenerated pair, res_high_po (pair sweep only)
+     - 0.03 / 0.05 / 0.03 / 0.09 at codes 15, 11, 15, 11
+     - g spreads 1.39
+     - tail 0.19 V at q 15
+     - about 16 by estimate
+     - not run: over the window and the headroom
+   * - Distortion compensator: a positive-conductance pair at a tenth to a fiftieth of the tail current (pair sweep only)
+     - from +0.66 to -0.39 over codes and corners
+     - not run
+     - not run
+     - not run
+     - not run: the cancellation does not track
 
 Supply decoupling
 -----------------

@@ -99,4 +99,60 @@ The plan was reviewed once before design work, against the specification and its
      - No bank-switched legs are used. r rises with frequency, so bank code 0 at q 15 is the worst case, and ``ac`` prints it as ``r_full_b0``.
      - ``kick`` at bank codes 0 and 15, ``ac`` (``r_full_b0``)
 
+   * - DR21
+     - A clean-clone ``.ci/run`` took 59 min 46 s in review, 3450 s of it the amplifier's rows: the trim's 32 sweeps of 2001 points ran in ``ac``, ``tone`` and ``model`` at every corner, and each extracted ``kick`` run stepped at 4 ps.
+     - Against the CI time budget
+     - The trim and ``tune`` find each peak with a 101-point sweep and then sweep a window about it, set the codes on the drivers rather than by a reset that parses the extracted netlist again, and the transients step as coarsely as the tank allows with the trapezoidal method (``kick`` 8 ps, ``tone`` 6 ps, the model bench's transistor two-tone 4 ps). The trim's centres and Q moved by under 1 kHz and 0.01%. The measured wall time is in the README.
+     - The clean-clone ``.ci/run`` (README, Cost)
+   * - DR22
+     - The model's agreement restates its own fit, because its tank and g(q) come from the whole amplifier's sweeps at the compared codes.
+     - A fault passes unseen
+     - Open: the model is to be fitted from benches of each part alone.
+     - Open
+   * - DR23
+     - Nothing turns the replica off after the search, an oscillator beside the LNA.
+     - Removes margin
+     - Open: the loop's replica enable comes with the replica in transistors.
+     - Open
+   * - DR24
+     - The selective-mode IIP3 missed -15 dBm at ss_cold (-16.4 dBm, q 11) and ff_cold (-21.3 dBm, q 10), because at the cold corners the trim reached its ratio with fewer tail units and the pair ran at a low overdrive.
+     - Removes the stretch row
+     - The cross pair is sliced, one slice on each q bit's tail, so every slice runs at the full-scale density; the trim aims at a Q ratio of 2.2; M1's replica follows M1's drain voltage. The screening table and the attempts are in the design notes.
+     - ``model`` (stretch row iip3 at every corner, row model_iip3_gap at tt), ``make two-tone`` at the four corners
+   * - DR25
+     - The loop's run against the model at the trimmed bank ended on its no-onset fallback, and counted as agreement.
+     - A fault passes unseen
+     - Open: the replica's cases are to be chosen where the onset lies inside the range.
+     - Open
+   * - DR26
+     - dorq_bias was the last leaf simulated from its schematic.
+     - Every whole-amplifier row stays on the schematic
+     - dorq_bias is drawn in Magic (mirrors in rows with dummies, the two feed resistors as one array with dummy bars) with its own configuration, and the amplifier's configuration simulates its extraction. The extracted feeds make their full 4kTR noise (``bias_feed_noise``, ratio 1.000 at three corners), and the NF moved by 0.01 dB.
+     - ``signoff/dorq_bias.toml`` (DRC, LVS, row bias_m1_current), every row of the amplifier
+   * - DR27
+     - The 64-clock settle is shorter than the replica's growth near onset.
+     - A fault passes unseen
+     - Open: the settle count is to be sized from the replica's growth.
+     - Open
+   * - DR28
+     - Slices at full-scale density alone were estimated to gain 2 to 3 dB at ff_cold.
+     - Removes the stretch row
+     - Screened on the schematic: slices alone gained 2.6 dB at ff_cold and lost 0.8 dB at ss_cold, where the coarser top step made the trim overshoot. The trim's target of 2.2 and the replica's drain voltage close the rest.
+     - ``model`` at every corner, the screening table in the design notes
+   * - DR29
+     - More tail current at the same g leaves the DAC's sinks no headroom at ss_hot.
+     - Removes q_ratio margin
+     - No extra current: at 15% and 30% more current the sink's drain fell to 5 mV above and 40 mV below its saturation voltage at ss_hot, and r at ss_hot to 0.47 and 0.45. A row of the project's own holds the headroom.
+     - ``headroom`` at every corner (row tail_headroom)
+   * - DR30
+     - A 5/3 replica cannot be built from the main cells' units at integer ratios.
+     - Removes margin
+     - Open: the replica's ratio is budgeted when it is built. With the trim's target at 2.2 the ratio is 11/6.
+     - Open
+   * - DR31
+     - The locked mismatch row and replica transients of settle length would be the longest runs in CI.
+     - Against the CI time budget
+     - The kick steps at 8 ps. The replica's part is open until the replica is built.
+     - The clean-clone ``.ci/run``; replica part open
+
 The review also checked four smaller points. The per-run model loading cost was measured (see the README). The trim is one routine of the measurement package rather than a ``.control`` search. Power is taken from the IP's own supply source, with the mixer load and the reference on a second bench source. The mode pin, an open iref and headroom at ss_cold were held after checking, and the first two are shown by the ``open_mode`` and ``idle`` benches.
