@@ -16,10 +16,10 @@ Block diagram
     iref --> dorq_bias --gate bias (res_high_po)--+        tank coil, Q 8, centre tap to vdd
     (PTAT)      |                                           dorq_cap_bank   <-- bank[3:0]
                 |                                           dorq_cross_pair
-                +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail
+                +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail[3:0], one a slice
                                                              <-- q[3:0], mode
 
-The input pair, the cross pair, the tail DAC and the capacitor bank are drawn in Magic. dorq_bias holds the reference diode, which is also the DAC reference, and the replica of M1 that biases the input gates through res_high_po. It exists as a schematic only. The top level joins the cells with the coil models, a 100 fF pad estimate on each rf pin, the supply decoupling at the centre tap and estimated wire loads between the cells.
+The input pair, the cross pair, the tail DAC, the capacitor bank and dorq_bias are drawn in Magic. dorq_bias holds the reference diode, which is also the DAC reference, and the replica of M1 that biases the input gates through res_high_po. The replica sits under a copy of M1's cascode, so its drain follows M1's. The cross pair is four slices, one on each Q code bit's tail. The top level joins the cells with the coil models, a 100 fF pad estimate on each rf pin, the supply decoupling at the centre tap and estimated wire loads between the cells.
 
 Ports
 -----
@@ -123,14 +123,14 @@ Operation
 
 The mode pin selects wide or selective mode. In wide mode the DAC's sink gate line is grounded, the cross pair carries no current, and the tank has the loaded Q of its coil. In selective mode the DAC sinks the tail current set by the Q code, and the cross pair's negative conductance cancels part of the tank loss. With r the ratio of that conductance to the tank loss, the selective-mode Q is the wide-mode Q over 1 - r.
 
-The bank code switches MIM units across the tank and moves its centre frequency in binary steps, from the highest centre at code 0 to the lowest at code 15. The Q code sets the tail current in binary steps of a nominal 230 uA at 27 C. The tail current follows iref and rises with temperature.
+The bank code switches MIM units across the tank and moves its centre frequency in binary steps, from the highest centre at code 0 to the lowest at code 15. The Q code sets the tail current in binary steps of a nominal 230 uA at 27 C. Each bit's sinks feed their own slice of the cross pair (1, 2, 4 and 8 fingers a side), so every slice that is on runs at the same current density and the pair's negative conductance rises in proportion to the code. The tail current follows iref and rises with temperature.
 
-The receiver's channel calibration chooses both codes. In the testbenches a trim stands for it. The trim picks the bank code whose wide-mode tank centre lies nearest 2.4 GHz. At that bank code it picks the lowest Q code whose loaded Q reaches 2.5 times the wide-mode Q, never a code at which the tank impedance has a negative real part at its peak, and q 15 where no code reaches the ratio. The gain, tone gain, noise figure, S11 and Q ratio below are taken at the trimmed codes, which the table gives for each corner.
+The receiver's channel calibration chooses both codes. In the testbenches a trim stands for it. The trim picks the bank code whose wide-mode tank centre lies nearest 2.4 GHz. At that bank code it picks the lowest Q code whose loaded Q reaches 2.2 times the wide-mode Q, never a code at which the tank impedance has a negative real part at its peak, and q 15 where no code reaches the ratio. The gain, tone gain, noise figure, S11 and Q ratio below are taken at the trimmed codes, which the table gives for each corner.
 
 Power-up loop
 -------------
 
-On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (``rtl/dorq_q_cal.sv``), against a replica tank. The replica is a scaled copy of the tank's active part whose negative conductance is larger against its own loss by 1 / (1 - 1 / 2.5), so it starts to oscillate at the Q code where the main tank reaches the trim's Q ratio, and a detector flags the oscillation. Reset clears the code to 0, and the tail stays off until the search is done. The loop then steps the code up from 0, waits 64 clocks at each code, samples the flag through a two-flop synchroniser, and holds the first code at which the replica oscillates. Where the replica never oscillates it holds 15 and raises ``no_onset``. A search takes at most 1024 clocks (10.24 us at 100 MHz).
+On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (``rtl/dorq_q_cal.sv``), against a replica tank. The replica is a scaled copy of the tank's active part whose negative conductance is larger against its own loss by 1 / (1 - 1 / 2.2), that is 11/6, so it starts to oscillate at the Q code where the main tank reaches the trim's Q ratio, and a detector flags the oscillation. Reset clears the code to 0, and the tail stays off until the search is done. The loop then steps the code up from 0, waits 64 clocks at each code, samples the flag through a two-flop synchroniser, and holds the first code at which the replica oscillates. Where the replica never oscillates it holds 15 and raises ``no_onset``. A search takes at most 1024 clocks (10.24 us at 100 MHz).
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +289,5 @@ Limitations
 * The replica tank and its detector, which the power-up loop searches against, exist as the Verilog-A model only, and the loop has been run against that model at tt alone.
 * The model leaves out the mixer's own nonlinearity, because the mixer load is folded into its tank.
 * The coils are lumped models with a series and a parallel loss. Magic extracts no inductance, and neither the coils nor their coupling to the cells is extracted.
-* dorq_bias is not drawn. It is simulated from its schematic, and its area is not in the core area.
 * The drawn cells are extracted with capacitance only, so wiring resistance is left out.
 * The top level has no layout, and the wire loads between the cells are estimates.

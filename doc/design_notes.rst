@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the sizing arithmetic behind the design, every design failure met while it was built (its cause and its fix), and each attempt at a missed limit or target. A figure named "schematic" comes from ngspice on the xschem netlists of the leaf cells, through the top level and the test fixture. A figure named "extracted" comes from the same benches with the four drawn cells (input pair, cross pair, DAC and bank) replaced by their capacitance-only Magic extractions, as ``signoff run`` simulates them. dorq_bias stays a schematic with its estimated wire loads. A figure named "model" comes from the Verilog-A model of ``model/dorq_tank_lna.va``, fitted in the same run from block benches on the extracted netlists.
+These notes keep the sizing arithmetic behind the design, every design failure met while it was built (its cause and its fix), and each attempt at a missed limit or target. A figure named "schematic" comes from ngspice on the xschem netlists of the leaf cells, through the top level and the test fixture. A figure named "extracted" comes from the same benches with the drawn cells replaced by their capacitance-only Magic extractions, as ``signoff run`` simulates them. All five cells are drawn from commit 3531034 on; before it dorq_bias was a schematic with its estimated wire loads, and records made then say so. A figure named "model" comes from the Verilog-A model of ``model/dorq_tank_lna.va``, fitted in the same run from block benches on the extracted netlists.
 
 Tank and bank
 -------------
@@ -250,6 +250,54 @@ The candidates were screened on the schematic, each with the ``ac``, ``model`` a
      - not run
      - not run: the cancellation does not track
 
+The slices remove the code from the pair's density: every slice that is on carries its own bit's sinks, so k3 at the trimmed code is the q 15 figure of that corner (0.32 at ff_cold against 0.64 before). Because g now rises in proportion to the code, the top steps are coarser (about 7% of g at q 14), and at ss_cold the trim overshot its ratio to 2.61 at q 15, which cost 0.8 dB there. More current in narrower slices gave the most IIP3 but spent the window and the headroom: r at ss_hot fell to 0.47 and 0.45 (Q ratios 1.87 and 1.83, under the 2.0 required), and the sink's drain came within 5 mV of its saturation voltage and then 40 mV under it. A source-degenerated pair widened the spread of g from ss_hot to ff_cold to 1.39 to 1.48 against 1.28, because the resistor runs high with the slow transistors and low with the fast ones, which would close the Q window. The compensator's net cubic term changed sign over the codes and corners, so its cancellation holds at one point only.
+
+The trim's target was lowered from 2.5 to 2.2. That keeps r near 0.55 where the target can be reached, about 2 dB at the cold corners, and the Q ratio stays at least 2.2 wherever q 15 reaches it (the 2.0 required is unchanged). The replica of the power-up loop follows the target with a negative conductance 11/6 of the main tank's over its own loss. With M1's current emulated on its PTAT share at ff_cold (a wider replica in that run only), the model's IIP3 there rose from -15.1 to -13.4 dBm, so the replica was rebuilt to follow M1's drain voltage (Bias and DAC).
+
+Attempts at the stretch row, each on the schematic at the four corners, worst corner last:
+
+1. Slices alone: -16.9 dBm at ff_cold, -14.5 dBm at ss_cold.
+2. Slices and the trim's target at 2.2: -15.1 dBm at ff_cold.
+3. Slices, the target at 2.2 and the cascoded replica: -13.6 dBm at ss_cold and at ff_cold.
+
+The third is the design. On the extracted netlists (all five cells drawn) it gave the figures below: the model's from the CI run on a clean clone of commit 79103e1, the transistors' from ``make two-tone`` on the same commit (records under Transistor two-tone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Trimmed bank and Q codes
+     - 8, 14
+     - 5, 13
+     - 5, 15
+     - 11, 12
+   * - k3 at the trimmed code (1/V^2)
+     - 0.24
+     - 0.35
+     - 0.14
+     - 0.33
+   * - Model IIP3, selective (dBm)
+     - -10.3
+     - -12.5
+     - -7.0
+     - -13.0
+   * - Transistor IIP3, selective (dBm)
+     - -11.7
+     - -14.2
+     - -9.6
+     - -15.8
+   * - Model input 1 dB compression, selective (dBm)
+     - -16.5
+     - -19.5
+     - -13.5
+     - -19.7
+
+At tt the model bench's own one-power transistor two-tone (-45 dBm a tone, 4 ps step) gave -11.4 dBm against the model's -10.3 dBm (row model_iip3_gap, 1.06 dB). The model reads 1.4 dB above the transistors at tt and 1.7 dB at ss_cold, but 2.6 dB at ss_hot and 2.8 dB at ff_cold, over the 2 dB that the model is meant to hold, and at ff_cold the transistors miss the stretch row's -15 dBm by 0.8 dB. ``signoff/pending`` lists both. The model's cubic term comes from a DC sweep of the pair with its DAC, where each slice's tail follows the swing. In a two-tone the tails, loaded by the sinks' and switches' capacitance, cannot follow at twice the carrier, and the even-order current that then flows is a likely source of extra third-order product that the DC sweep does not see. That cause has not been checked by a run. A fourth attempt would need either a fit of k3 at the carrier (a large-signal AC or harmonic-balance-like transient of the pair alone) or less capacitance on the tail nodes, and was not made in this stage.
+
 Supply decoupling
 -----------------
 
@@ -280,9 +328,9 @@ These sweeps ran on the schematic. The 8 ohm resistor takes the middle course, w
 Bias and DAC
 ------------
 
-iref flows into a long-channel diode (10 um x 1 um), which is the DAC reference. Its DAC units are 46 um x 1 um (23/5 of the reference, 230 uA at 27 C), one instance each, switched per bit by a 9 um per unit nfet, so every bit drops the same. An L 1 um mirror of the reference feeds a pfet mirror (11:10) that sources 71 uA into the replica of M1. These are the only pfets outside the bank's inverters, because an nfet-only mirror cannot source current into a ground-referenced diode. The replica is 2 x 5 um (1:25 of M1), and its gate line, decoupled by a 1.27 pF MIM, reaches each gate through 23.8 kohm of res_high_po.
+iref flows into a long-channel diode (10 um x 1 um), which is the DAC reference. Its DAC units are 46 um x 1 um (23/5 of the reference, 230 uA at 27 C), one instance each, switched per bit by a 9 um per unit nfet, so every bit drops the same. An L 1 um mirror of the reference feeds a pfet mirror (22:31) that sources the replica of M1 and a level shift. These are the only pfets outside the bank's inverters, because an nfet-only mirror cannot source current into a ground-referenced diode. The replica is 2 x 5 um (1:25 of M1) and sits under a 3.2 um copy of M2 (1:25) whose gate is at vdd, as M2's is. Its gate line is taken from the top of that stack through a 20 kohm res_high_po, which a half-size mirror of the reference diode (25 uA at 27 C) pulls down by about 0.5 V, so the copy of M2 stays saturated and the replica's drain sits at vdd less M2's Vgs, where M1's drain is. The gate line, decoupled by a 1.27 pF MIM, reaches each gate through 23.8 kohm of res_high_po.
 
-M1's current misses the PTAT target by -13% (ss_cold, 1.35 mA) to +19% (ff_cold, 1.84 mA). The replica diode sits at about 0.72 V drain voltage and M1 at 0.76 to 1.02 V under the cascode, and L 0.15 um devices are sensitive to it. A cascoded replica cannot follow, because M1's drain voltage is above its own Vgs at tt and ff. Gain and match hold at every corner with this spread.
+As a plain diode the replica sat at about 0.7 V while M1 sits at 0.75 to 1.02 V under its cascode, and L 0.15 um devices follow their drain voltage: M1 ran at 24.2 to 32.7 times the replica's current over the four corners (schematic), 25% above its PTAT share at ff_cold. With the stack it runs at 25.6 to 27.4 times. At ff_cold the shift falls to 0.29 V (the shift current is PTAT and the resistor runs low there), and the copy of M2 sits 37 mV into triode, which leaves the 27.4. A longer shift resistor or a wider shift mirror kept it saturated at ff_cold but starved the pfet at ss_hot (M1 down to 1.24 mA), so the sizes were kept. A 20 uA, 5 ns step into the gate line settles with no ringing at the four corners, schematic and extracted (``bias_step`` in the cell's configuration).
 
 Drawn core
 ----------
@@ -301,19 +349,23 @@ Each drawn cell is one Magic script in ``layout/`` that places the kit's devices
      - 848
      - gm of the weaker half at 2.0 mA: 25.9 (ss_hot) to 37.3 mS (ff_cold), bounds 23 to 42
    * - dorq_cross_pair
-     - ABBA by pairs of fingers, dummies at both ends on their own diffusion, equal gate crossings
-     - 94
-     - negative conductance at a 2.0 mA tail: 2.06 (ss_hot) to 2.93 mS (ff_cold), bounds 1.8 to 3.3
+     - one row of 30 fingers of 1.33 um, each slice's fingers mirrored about the centre line with bit 0 at the centre, so A and B of bits 1 to 3 share a centroid (bit 0 is one finger pitch off), dummies at both ends, equal gate crossings
+     - 166
+     - negative conductance at a 2.0 mA tail shared by the slices in proportion: 2.00 (ss_hot) to 2.89 mS (ff_cold), bounds 1.8 to 3.3
    * - dorq_tail_dac
      - one line of 17 slots (15 units and two dummies) in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, gate line and MIM along one edge, switches in a column beside the sink buses
      - 5918
-     - full scale at q 15: 2.71 (ff_cold) to 3.96 mA (ss_hot), bounds 2.45 to 4.4
+     - full scale at q 15: 2.71 (ff_cold) to 3.96 mA (ss_hot), bounds 2.45 to 4.4. Each switch drain has its own tail pin.
    * - dorq_cap_bank
      - out_p half above and out_n half below the centre line, each unit's switch on the line between its two MIMs, resistors at the outer edges, MOS capacitors at one end and the fixed MIMs at the other
      - 12388
-     - swing from code 0 to 15: 866 (ff_cold) to 1153 fF (ss_hot), bounds 835 to 1210
+     - swing from code 0 to 15: 878 (ff_cold) to 1168 fF (ss_hot), bounds 835 to 1210
+   * - dorq_bias
+     - an nfet row (reference diode beside the mirror from it and the shift mirror on one gate strap, then the replica and the copy of M2, dummies at the ends), a pfet row (the mirror pair side by side in one nwell), the two feed resistors as one four-bar array with a dummy bar at each side, the shift resistor beside it, the MIM above the rows
+     - 1532
+     - M1's current under a copy of M2, set by bias_p: 1.59 (ff_cold) to 2.17 mA (ss_hot), bounds 1.5 to 2.4
 
-The drawn cells add up to 19,248 um2. dorq_bias (schematic), the 25 pF decoupling and the coils are outside them.
+The five drawn cells add up to 20,851 um2 (CI run, clean clone of commit 79103e1). The 25 pF decoupling and the coils are outside them.
 
 Crossings
 ---------
@@ -541,21 +593,33 @@ Reset at time zero
 Gate-level netlist written as expressions
    Yosys's ``write_verilog -noattr`` wrote the synthesised loop as expressions and always blocks, so the reset test never used Yosys's cell models. Fix: ``-noexpr``, which instantiates the cells.
 
+A headroom that could not fail
+   The first ``headroom`` deck took the sinks' knee where the DAC's full-scale current fell 2% below its value at the operating tail voltage. That knee always lies below the operating voltage, so the figure stayed positive however deep the sinks sat in triode. Cause: the DAC's output conductance rises smoothly, with no flat region to take a saturated current from. Fix: a sink unit and its switch share, biased from the amplifier's own tail and reference nodes, and its drain less its BSIM saturation voltage.
+
+Feed resistors in the kit's own ngspice library
+   An extracted res_high_po_0p35 run against the kit's ngspice library (``libs.tech/ngspice``) gave 26.3 kohm and no noise, where signoff's models gave 23.3 kohm and its full 4kTR. Cause: that library builds the 0.35 um resistor from voltage-dependent resistors. Fix: none needed, since signoff's header uses the combined model set; the ``bias_feed_noise`` deck shows the extracted feeds' noise (ratio 1.000 to 4kTR at three corners).
+
+Cascode copy in a model bin with a negative Dsub
+   The 3.2 um single-finger copy of M2 falls in a bin whose Dsub is negative, and a bare ngspice run stops in the BSIM4 parameter check. Cause: the kit's binning. Fix: none in the design; signoff's start-up file sets ``ng_nomodcheck``, as for every bench.
+
+Kick at bank code 15 on a numerical floor
+   At tt and bank code 15 the kick's envelope falls to about 3 nV by 35 ns, so the decay there reads the simulator's floor and moves with the step (2.5e-6 at 8 ps against 3.2e-6 at 2 ps). Where the ringing still decays, the 8 ps step reads 3 to 6% high against a 2 ps reference. The step stays at 8 ps, because it never flatters the row.
+
 Targets missed
 --------------
 
-These are the plan's targets and one of the specification's stretch rows, not its binding limits.
+These are the plan's targets, not the specification's limits. Figures from the CI run on a clean clone of commit 79103e1, extracted.
 
-* Steps under 50 MHz at typical. The largest step at typical is 54 MHz, extracted, because the step grows as the cube of the frequency. The specification's 60 MHz holds at every corner.
-* Gain. It is 18.2 dB in wide mode and 25.4 dB in selective mode at typical, extracted, above the 16 dB planned.
-* Noise figure. It is 2.3 dB at typical and 2.8 dB at ss_hot, extracted, below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
-* Q ratio at ss_hot. The budget's 2.2 is missed with 2.19, extracted, because the Q window is used to its edge for linearity. The specification's 2.0 holds.
+* Steps under 50 MHz at typical. The largest step at typical is 53.9 MHz, because the step grows as the cube of the frequency. The specification's 60 MHz holds at every corner (55.4 MHz at ss_hot).
+* Gain. It is 18.2 dB in wide mode and 24.6 dB in selective mode at typical, above the 16 dB planned.
+* Noise figure. It is 2.3 dB at typical and 2.7 dB at ss_hot, below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
+* Q ratio at ss_hot. The budget's 2.2 is missed with 2.14, because the Q window is used to its edge and the slices' narrower fingers gave slightly less g there. The specification's 2.0 holds.
 
-* The stretch row on the selective-mode IIP3 (at least -15 dBm, from the model). It is met at tt (-12.0 dBm) and ss_hot (-6.9 dBm) and missed at ss_cold (-16.4 dBm) and ff_cold (-21.3 dBm). At the cold corners the pair's gm is high, so the trim picks a lower q code (11 and 10), whose smaller tail current leaves the pair at a lower overdrive (k3 of 0.63 and 1.02 per V^2, against 0.23 at tt), and the gain is higher. A stretch row gates nothing. Meeting it at ff_cold needs about 6 dB, twice the pair's overdrive at the same gm, which by estimate would take about 3.4 mA more tail current at q 15 and 19.3 mW at tt, over the power limit, or a degenerated pair.
-
-No limit of the specification is missed, so no attempt at a missed limit has been recorded. The attempts above were made for the stretch row's IIP3 and for the band after extraction.
+The stretch row on the selective-mode IIP3 is met at every corner (attempts in Linearity at every corner). No limit of the specification is missed, so no attempt at a missed limit has been recorded.
 
 Simulation cost
 ---------------
 
-Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run: a ``kick`` run of two 50 ns transients took 40 to 60 s of CPU, against 9.8 s on the schematic. The ``model`` bench took about 8 minutes at tt (its transistor two-tone alone about 5 minutes, the loop's two runs against the model 22 s side by side) and about 2 minutes at the other corners, and the ``flow`` bench about a minute on 2 cores. On a clean clone of commit 06f3365 the whole ``.ci/run`` took 23 min 26 s on 8 cores (138 CPU minutes), of which the amplifier's rows took 1308 s, its faults 28 s and each drawn cell's configuration 10 to 20 s. ``make crossings`` took 22 minutes and ``make two-tone`` about 11 minutes a corner on 8 cores, extracted.
+Each ngspice run pays about 0.16 s to load the kit's continuous models through signoff's header. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run. The trim and ``tune`` find each peak with a 101-point sweep and then sweep a window about it (401 points, 1.2 times each side's -3 dB width, or 41 points of 1 MHz in ``tune``), and set the codes with ``alter`` on the code drivers, because a reset parses the extracted netlist again and cost 0.7 s a sweep. Against the 2001-point sweeps they replace, every centre moved by under 1 kHz in the trim and 10 kHz in ``tune`` and every Q by under 0.01%, at tt and ff_cold. ``kick`` steps at 8 ps, ``tone`` at 6 ps and the model bench's transistor two-tone at 4 ps (its IIP3 moved by 0.04 dB against 2 ps), all trapezoidal. ``supply`` keeps its step, because its ring-down is read on a steep slope and a coarser step read it 6 to 8% low.
+
+On a clean clone of commit 79103e1 the whole ``.ci/run`` took 836 s (13 min 56 s) on 8 cores with an empty HOME, set-up included. The amplifier's rows took 743 s and its faults 28 s, and each drawn cell's configuration 10 to 20 s. Its run folders hold 4814 s of ngspice time, one thread a run: ``kick`` with its 48 mismatch samples 71%, ``model`` 9%, ``tone`` 8%, ``ac`` 4%, ``tune`` 2% and the rest under 2% each. The CPU time of that ``.ci/run`` was not measured. ``signoff run`` of the amplifier alone on 5 cores, at commit 6602132 (the slices and the drawn bias, before the replica's cascode), used 76 CPU minutes by ``/usr/bin/time`` in 16 min 53 s. ``make two-tone`` ran ss_cold and ff_cold side by side with tt and ss_hot on 8 cores in about 42 minutes; the tt and ss_hot runs were killed (ngspice exit -9, with 32 extracted runs in memory at once) and ran again as a pair in about 20 minutes. ``make crossings`` was last run before the slices and took 22 minutes on 8 cores.

@@ -1,9 +1,9 @@
 On the extracted netlists
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Written by ``make two-tone`` on 2026-12-24 01:58 UTC from commit ``816e895``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. The run said: Schematic of dorq_bias.
+Written by ``make two-tone``, whose run finished on 2026-12-24 13:07 UTC from commit ``79103e1-dirty``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner tt``. The run said: Configured netlists.
 
-Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 8, q 15), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
+Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 8, q 14), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank
      - Small-signal gain (dB)
    * - selective
      - -50, -45, -40
-     - -13.2
-     - 0.21
+     - -11.7
+     - 0.10
      - 1.00
-     - 2.96
-     - -20.2
-     - 25.4
+     - 2.98
+     - -18.9
+     - 24.6
    * - wide
      - -35, -30, -25
-     - 2.9
+     - 3.0
      - 1.04
      - 1.00
      - 2.79
      - -1.6
-     - 18.2
+     - 18.1
 
-Against the specification's stretch row of -15 dBm in selective mode: **pass** (-13.2 dBm). The stretch row itself is judged on the model.
+Against the specification's stretch row of -15 dBm in selective mode: **pass** (-11.7 dBm). The stretch row itself is judged on the model.

@@ -1,9 +1,9 @@
 On the extracted netlists, ff_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Written by ``make two-tone``, whose run finished on 2026-12-24 05:10 UTC from commit ``4695fdd-dirty``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner ff_cold``. The run said: Schematic of dorq_bias.
+Written by ``make two-tone``, whose run finished on 2026-12-24 12:23 UTC from commit ``79103e1-dirty``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner ff_cold``. The run said: Configured netlists.
 
-Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 11, q 10), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
+Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 11, q 12), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank
      - Small-signal gain (dB)
    * - selective
      - -50, -45, -40
-     - -21.2
-     - 0.22
-     - 0.98
-     - 2.93
-     - -28.8
-     - 27.5
+     - -15.8
+     - 0.05
+     - 0.99
+     - 2.98
+     - -23.7
+     - 25.8
    * - wide
      - -35, -30, -25
-     - -2.4
-     - 0.59
+     - -1.9
+     - 1.41
      - 0.99
-     - 2.87
-     - -3.8
-     - 19.8
+     - 2.71
+     - -2.0
+     - 19.2
 
-Against the specification's stretch row of -15 dBm in selective mode: **fail** (-21.2 dBm). The stretch row itself is judged on the model.
+Against the specification's stretch row of -15 dBm in selective mode: **fail** (-15.8 dBm). The stretch row itself is judged on the model.

@@ -1,9 +1,9 @@
 On the extracted netlists, ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Written by ``make two-tone``, whose run finished on 2026-12-24 04:47 UTC from commit ``4695fdd``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner ss_cold``. The run said: Schematic of dorq_bias.
+Written by ``make two-tone``, whose run finished on 2026-12-24 12:23 UTC from commit ``79103e1``: ``signoff sim signoff/dorq_tank_lna.toml two_tone --corner ss_cold``. The run said: Configured netlists.
 
-Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 5, q 11), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
+Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank 5, q 13), reltol 1e-4, vntol 10 nV and a 2 ps step. The IIP3 is the mean over the listed powers of the weaker fundamental against the stronger third-order product. The compression point comes from one tone at 2.40 GHz, at the default tolerances.
 
 .. list-table::
    :header-rows: 1
@@ -18,19 +18,19 @@ Tones at 2.39 and 2.4 GHz, equal available power each, at the trim's codes (bank
      - Small-signal gain (dB)
    * - selective
      - -50, -45, -40
-     - -17.7
-     - 0.20
-     - 0.99
-     - 2.95
-     - -25.8
-     - 25.2
+     - -14.2
+     - 0.11
+     - 1.00
+     - 2.97
+     - -22.3
+     - 24.9
    * - wide
      - -35, -30, -25
-     - 2.0
-     - 3.04
+     - 1.8
+     - 2.70
      - 1.00
-     - 2.39
-     - -0.5
-     - 17.4
+     - 2.46
+     - -1.6
+     - 18.1
 
-Against the specification's stretch row of -15 dBm in selective mode: **fail** (-17.7 dBm). The stretch row itself is judged on the model.
+Against the specification's stretch row of -15 dBm in selective mode: **pass** (-14.2 dBm). The stretch row itself is judged on the model.

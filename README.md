@@ -1,6 +1,6 @@
 # dorq_tank_lna
 
-dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, from one 1.8 V supply (1.71 to 1.89 V). Each half of the pseudo-differential input is an inductively degenerated common-source nfet_01v8 with a cascode. Both cascodes drain into one centre-tapped tank coil tied to vdd, which a 4-bit binary bank tunes over the band. An NMOS cross-coupled pair across the tank cancels part of its loss in selective mode, with its tail current set by a 4-bit binary DAC. In wide mode the tail is off and the tank has the coil's own Q. The output drives the gates of a mixer switching pair.
+dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, from one 1.8 V supply (1.71 to 1.89 V). Each half of the pseudo-differential input is an inductively degenerated common-source nfet_01v8 with a cascode. Both cascodes drain into one centre-tapped tank coil tied to vdd, which a 4-bit binary bank tunes over the band. An NMOS cross-coupled pair across the tank cancels part of its loss in selective mode. It is built as four slices, one on each bit of a 4-bit binary tail DAC, so every slice that is on runs at the full-scale current density. In wide mode the tail is off and the tank has the coil's own Q. The output drives the gates of a mixer switching pair.
 
 ```
  bench             off-chip      pads   dorq_tank_lna
@@ -11,57 +11,61 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
  iref --> dorq_bias --gate bias (res_high_po)--+        tank coil, Q 8, centre tap to vdd
  (PTAT)      |                                           dorq_cap_bank   <-- bank[3:0]
              |                                           dorq_cross_pair
-             +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail
+             +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail[3:0], one a slice
                                                           <-- q[3:0], mode
 ```
 
 ## Results
 
-Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 06f3365. The input pair, the cross pair, the DAC and the bank are drawn in Magic, and every analog figure below comes from their capacitance-only extraction, with dorq_bias, the supply decoupling and the coils from the schematic and the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.5 times the wide-mode Q without a negative tank resistance (q 15 where none does).
+Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 79103e1. All five leaf cells are drawn in Magic, and every analog figure below comes from their capacitance-only extraction, with the supply decoupling and the coils from the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.2 times the wide-mode Q without a negative tank resistance (q 15 where none does).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 2.4 GHz, wide (dB) | at least 10 | 18.2 | 17.4 | 18.0 | 19.8 |
-| Gain at 2.4 GHz, selective (dB) |  | 25.4 | 25.2 | 24.7 | 27.5 |
-| Tone gain, wide and selective (dB) | at least 10 | 18.2, 25.4 | 17.4, 25.1 | 18.0, 24.6 | 19.8, 27.4 |
-| Noise figure, selective (dB) | at most 5 | 2.31 | 2.20 | 2.75 | 1.61 |
-| S11, wide and selective (dB) | at most -8 | -15.3, -15.1 | -13.7, -13.5 | -15.7, -15.3 | -18.9, -15.4 |
-| Lowest bank centre (GHz) | at most 2.3 | 2.165 | 2.062 | 2.064 | 2.272 |
-| Highest bank centre (GHz) | at least 2.6 | 2.725 | 2.629 | 2.633 | 2.821 |
-| Largest adjacent step (MHz) | at most 60 | 54.0 | 55.5 | 55.6 | 52.4 |
-| Loaded Q ratio, selective over wide | at least 2 | 2.52 | 2.53 | 2.19 | 2.60 |
-| Kick decay at q 15, codes 0 and 15 | at most 0.1 | 8.7e-06 | 7.3e-05 | 5.6e-06 | 2.6e-04 |
-| Kick decay, 24 mismatch samples | at most 0.1 | 3.2e-06 to 9.8e-06 | | | 8.2e-06 to 3.2e-04 |
+| Gain at 2.4 GHz, wide (dB) | at least 10 | 18.2 | 18.1 | 18.1 | 19.3 |
+| Gain at 2.4 GHz, selective (dB) |  | 24.6 | 25.0 | 24.6 | 25.8 |
+| Tone gain, wide and selective (dB) | at least 10 | 18.1, 24.5 | 18.1, 24.9 | 18.1, 24.6 | 19.2, 25.7 |
+| Noise figure, selective (dB) | at most 5 | 2.29 | 2.01 | 2.70 | 1.67 |
+| S11, wide and selective (dB) | at most -8 | -15.1, -15.0 | -14.9, -14.6 | -15.8, -15.5 | -16.9, -15.4 |
+| Lowest bank centre, worse mode (GHz) | at most 2.3 | 2.163 | 2.061 | 2.063 | 2.271 |
+| Highest bank centre, worse mode (GHz) | at least 2.6 | 2.722 | 2.627 | 2.630 | 2.818 |
+| Largest adjacent step (MHz) | at most 60 | 53.9 | 55.3 | 55.4 | 52.1 |
+| Loaded Q ratio, selective over wide | at least 2 | 2.27 | 2.25 | 2.14 | 2.23 |
+| Kick decay at q 15, codes 0 and 15 | at most 0.1 | 7.7e-06, 3.3e-06 | 2.8e-05, 3.6e-06 | 2.6e-06, 5.7e-06 | 2.7e-04, 8.5e-06 |
+| Kick decay, 24 mismatch samples | at most 0.1 | 3.3e-06 to 9.3e-06 | | | 7.3e-06 to 4.3e-04 |
 | Supply power at q 15 (mW) | at most 18 at tt | 13.2 |  |  |  |
-| r at q 15, 2.4 GHz and bank code 0 |  | 0.61, 0.72 | 0.67, 0.75 | 0.55, 0.63 | 0.70, 0.82 |
-| Trimmed bank code, Q code |  | 8, 15 | 5, 11 | 5, 15 | 11, 10 |
-| DAC full scale at q 15 (mA) |  | 3.38 | 2.55 | 3.85 | 2.74 |
-| DAC steps, least and most (LSB) |  | 0.974, 1.026 | 0.981, 1.020 | 0.938, 1.046 | 0.984, 1.018 |
-| Supply impedance in the band (ohm), ring-down |  | 7.6, 0.019 | 8.1, 0.011 | 8.8, 0.006 | 6.6, 0.043 |
-| Supply current with iref at zero (uA) |  | 6.9 | 6.1 | 5.8 | 8.5 |
-| Tail current with the mode pin open (pA) |  | 553 | 447 | 1259 | 520 |
+| Tail headroom at q 15 (V) | at least 0 | 0.33 | 0.34 | 0.10 | 0.57 |
+| r at q 15, 2.4 GHz and bank code 0 |  | 0.61, 0.71 | 0.65, 0.73 | 0.54, 0.62 | 0.70, 0.82 |
+| Trimmed bank code, Q code |  | 8, 14 | 5, 13 | 5, 15 | 11, 12 |
+| DAC full scale at q 15 (mA) |  | 3.36 | 2.59 | 3.85 | 2.66 |
+| DAC steps, least and most (LSB) | 0.5 to 1.5 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 |
+| Supply impedance in the band (ohm), ring-down | at most 15, 0.1 | 7.6, 0.020 | 8.1, 0.012 | 8.8, 0.006 | 6.6, 0.043 |
+| Supply current with iref at zero (uA) | at most 20 | 6.9 | 6.1 | 5.8 | 8.5 |
+| Tail current with the mode pin open (pA) | at most 1 uA | 619 | 507 | 1319 | 592 |
 | Model against transistors, selective peak gain (dB, model) | at most 1 | 0.04 | 0.02 | 0.03 | 0.01 |
-| IIP3, selective (dBm, model) | at least -15, stretch | -12.0 | -16.4 | -6.9 | -21.3 |
-| Input 1 dB compression, selective (dBm, model) |  | -18.0 | -23.5 | -13.3 | -28.4 |
-| IIP3, model against a transistor two-tone at -45 dBm (dB) | at most 2 | 0.86 | | | |
+| IIP3, selective (dBm, model) | at least -15, stretch | -10.3 | -12.5 | -7.0 | -13.0 |
+| Input 1 dB compression, selective (dBm, model) |  | -16.5 | -19.5 | -13.5 | -19.7 |
+| IIP3, model against a transistor two-tone at -45 dBm (dB) | at most 2 | 1.06 | | | |
 | Power-up loop: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Power-up loop: worst slack (ns), routing violations | at least 0, 0 | 0.21, 0 | | | |
-| Loop against the model: held code against the trim's, bank 8 and bank 0 | differ by at most 1 | 15 and 15, 9 and 9 | | | |
+| Loop against the model: held code against the trim's, bank 8 and bank 0 | differ by at most 1 | 14 and 14, 12 and 12 | | | |
 
-The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse (rows of the project's own). The stretch row on the selective-mode IIP3 is missed at ss_cold and ff_cold, where the trim picks a lower Q code and the cross pair runs at a lower overdrive; a stretch row gates nothing, and the design notes give the analysis. The power-up loop's rows come from its testbench and reset test in Icarus and from the stock OpenROAD flow on sky130hd (slow and fast libraries, 5% derate), and the loop against the model from `d_cosim` in ngspice at tt. The replica tank that the loop searches against exists as the model only, and `signoff/pending` lists it; CI prints that list.
+The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The tail headroom is the drain of a sink unit, behind its switch at the bit-3 tail, less its saturation voltage. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse. These three and the DAC, idle and open-mode rows are the project's own. The stretch row on the selective-mode IIP3 is met at every corner, because each slice of the cross pair runs at the full-scale current density at every Q code, the trim aims at 2.2, and the M1 replica follows M1's drain voltage (design notes, Linearity at every corner). The power-up loop's rows come from its testbench and reset test in Icarus and from the stock OpenROAD flow on sky130hd (slow and fast libraries, 5% derate), and the loop against the model from `d_cosim` in ngspice at tt, where neither case ended on the no-onset fallback. The replica tank that the loop searches against exists as the model only, and `signoff/pending` lists it. CI prints that list.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions, electrical characteristics at each corner, linearity, area and main curves, with every figure marked as coming from the model, the schematic or the extracted layout. Its figure tables are written by `doc/datasheet_table.py` from the `spec/values.csv` of a sign-off run.
 
-Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KLayout DRC and Magic's with no error, netgen LVS, extraction, and one row on the cell alone at tt, ss_hot and ff_cold. The four planted faults (`tests/faults/`) are caught: a cross-pair gate strapped to its own drain by that cell's LVS, a DAC bit built one unit short by the row dac_step_min, the M1 replica in dorq_bias entered with one finger's width by the row power (it also moves the model's gm1 from 26.2 to 41.4 mS), and a loop that holds one code past the onset by the row loop_bench.
+Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KLayout DRC and Magic's with no error, netgen LVS, extraction, and one row on the cell alone at tt, ss_hot and ff_cold (same CI run). The four planted faults (`tests/faults/`) are caught: a cross-pair gate strapped to its own drain by that cell's LVS, a DAC bit built one unit short by the row dac_step_min, the M1 replica in dorq_bias built with one finger's width in its schematic and its layout by the row power (on a patched clean copy of 79103e1, `signoff sim ... model power --corner ss_hot` moved the model's gm1 from 25.5 to 38.3 mS and its IIP3 from -7.0 to -10.4 dBm, and read 19.5 mW at ss_hot), and a loop that holds one code past the onset by the row loop_bench.
 
 | Cell | Area (um2, signoff) | Own row, extracted, over its corners |
 |---|---|---|
 | dorq_input_pair | 848 | gm of the weaker half at 2.0 mA, 25.9 to 37.3 mS |
-| dorq_cross_pair | 94 | negative conductance at a 2.0 mA tail, 2.06 to 2.93 mS |
+| dorq_cross_pair | 166 | negative conductance at a 2.0 mA tail shared by the slices, 2.00 to 2.89 mS |
 | dorq_tail_dac | 5918 | full-scale current at q 15, 2.71 to 3.96 mA |
-| dorq_cap_bank | 12388 | capacitance swing from code 0 to 15, 866 to 1153 fF |
+| dorq_cap_bank | 12388 | capacitance swing from code 0 to 15, 878 to 1168 fF |
+| dorq_bias | 1532 | M1's current under its cascode, set by bias_p, 1.59 to 2.17 mA |
 
-Outside CI, `make two-tone` recorded the transistor two-tone at typical, on the schematic and on the extracted netlists, and at the other three corners extracted, and `make crossings` the crossing table, on the schematic and extracted (`doc/two_tone_*.rst`, `doc/crossings_*.rst`). Extracted, the selective-mode IIP3 is -13.2 dBm at typical and -17.7, -9.6 and -21.2 dBm at ss_cold, ss_hot and ff_cold, and the input 1 dB compression -20.2 dBm at typical (wide mode +2.9 and -1.6 dBm). Every row of `tune`, `ac`, `kick`, `tone` and `dac` was met at every crossing, the band edges at least 18 MHz inside their limits and the step 2.6 MHz under its limit.
+The five cells add up to 20,851 um2.
+
+Outside CI, `make two-tone` recorded the transistor two-tone on the extracted netlists of commit 79103e1 (`doc/two_tone_extracted_*.rst`). In selective mode it gives -11.7, -14.2, -9.6 and -15.8 dBm at tt, ss_cold, ss_hot and ff_cold, against the model's -10.3, -12.5, -7.0 and -13.0 dBm. At ff_cold the transistors miss -15 dBm by 0.8 dB, and at ss_hot and ff_cold the model reads 2.6 and 2.8 dB high, over the 2 dB aimed for, so both stand in `signoff/pending`. The crossing table of `make crossings` (`doc/crossings_*.rst`) was recorded before the cross pair was sliced and has not been run again.
 
 Main curves at typical (`make plots`, from the `ac` bench's trim sweeps, extracted):
 
@@ -69,7 +73,7 @@ Main curves at typical (`make plots`, from the `ac` bench's trim sweeps, extract
 
 ![Tank impedance over the Q codes at the trimmed bank code](doc/tank_q_codes.png)
 
-Layouts (`make plots`): input pair, cross pair, tail DAC and capacitor bank.
+Layouts (`make plots`): input pair, cross pair, tail DAC, capacitor bank and bias.
 
 ![dorq_input_pair](doc/dorq_input_pair_layout.png)
 
@@ -78,6 +82,8 @@ Layouts (`make plots`): input pair, cross pair, tail DAC and capacitor bank.
 ![dorq_tail_dac](doc/dorq_tail_dac_layout.png)
 
 ![dorq_cap_bank](doc/dorq_cap_bank_layout.png)
+
+![dorq_bias](doc/dorq_bias_layout.png)
 
 ## Ports
 
@@ -97,8 +103,8 @@ With iref at zero the circuit is idle. The source coils (1.1 nH, Q 8) and the ta
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells and their symbols. The input pair, the cross pair and the bias are drawn by hand. The bank and the DAC are regular arrays, typed out by `xschem/dorq_cap_bank.py` and `xschem/dorq_tail_dac.py` (`make schematics`) |
-| `layout/` | one Magic script for each drawn cell (input pair, cross pair, DAC, bank), run by `make layout` into `build/layout/` |
+| `xschem/` | the five leaf cells and their symbols. The input pair, the cross pair and the bias are drawn by hand. The bank and the DAC are regular arrays, typed out by `xschem/dorq_cap_bank.py` and `xschem/dorq_tail_dac.py` (`make schematics`), whose symbols are kept by hand |
+| `layout/` | one Magic script for each of the five cells (input pair, cross pair, DAC, bank, bias), run by `make layout` into `build/layout/` |
 | `spice/dorq_tank_lna.spice` | the top level, hand-written: leaves, coils, pad estimates, supply decoupling, wire loads between blocks |
 | `spice/coils.spice` | two-loss coil models |
 | `benches/` | the test fixture, the benches that sign-off runs, the cells' own benches in `benches/cells/`, the two-tone and the crossing runs |
