@@ -116,7 +116,7 @@ The source coils (1.1 nH, Q 8) and the tank coil (2.0 nH differential, Q 8) sit 
      - -40
      - low
 
-The remaining crossings of these ranges, with iref 10% low and high at tt, ss_hot and ff_cold, were run by ``make crossings`` on the extracted netlists (at commit 17c875c with uncommitted changes, dorq_bias from its schematic). Every row of ``tune``, ``ac``, ``kick``, ``tone`` and ``dac`` held at every crossing (design notes, section Crossings).
+The remaining crossings of these ranges, with iref 10% low and high at tt, ss_hot and ff_cold, were run by ``make crossings`` on the extracted netlists of an earlier design (commit 17c875c with uncommitted changes, one cross pair on one tail, dorq_bias from its schematic), where every row of ``tune``, ``ac``, ``kick``, ``tone`` and ``dac`` held. They have not been run on this design.
 
 Operation
 ---------
@@ -203,43 +203,33 @@ Each figure is measured as follows. Gain is the differential output voltage over
 Linearity
 ---------
 
-In selective mode the cross pair's cubic term, not the input stage, sets the linearity. The transistor figures below come from the two-tone records on the extracted netlists (design notes, section Transistor two-tone), which ``make two-tone`` wrote at each corner with dorq_bias from its schematic: tt from commit 816e895, the other corners from commit 4695fdd (ff_cold with documents uncommitted). Both tones (2.39 and 2.40 GHz) have equal available power, and the codes are the trim's at each corner. The IIP3 is the mean over three tone powers (-50, -45 and -40 dBm a tone in selective mode, -35, -30 and -25 dBm in wide mode), and the compression point comes from one tone at 2.40 GHz.
+In selective mode the cross pair's cubic term, not the input stage, sets the linearity. The transistor figures below come from the two-tone records on the extracted netlists of commit 79103e1, all five cells drawn (design notes, section Transistor two-tone), which ``make two-tone`` wrote at each corner. Both tones (2.39 and 2.40 GHz) have equal available power, and the codes are the trim's at each corner. The IIP3 is the mean over three tone powers (-50, -45 and -40 dBm a tone in selective mode, -35, -30 and -25 dBm in wide mode), and the compression point comes from one tone at 2.40 GHz. The records give the wide-mode figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, transistors, extracted
+   * - Figure, selective mode
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
    * - Trimmed bank and Q codes
-     - 8, 15
-     - 5, 11
+     - 8, 14
+     - 5, 13
      - 5, 15
-     - 11, 10
-   * - IIP3, selective (dBm)
-     - -13.2
-     - -17.7
+     - 11, 12
+   * - IIP3, transistors, extracted (dBm)
+     - -11.7
+     - -14.2
      - -9.6
-     - -21.2
-   * - Input 1 dB compression, selective (dBm)
-     - -20.2
-     - -25.8
-     - -17.4
-     - -28.8
-   * - IIP3, wide (dBm)
-     - 2.9
-     - 2.0
-     - 3.1
-     - -2.4
-   * - Input 1 dB compression, wide (dBm)
-     - -1.6
-     - -0.5
-     - -3.0
-     - -3.8
+     - -15.8
+   * - IIP3, model (dBm)
+     - -10.3
+     - -12.5
+     - -7.0
+     - -13.0
 
-The wide-mode IIP3 at ss_cold spreads by 3.0 dB over its three powers (IM3 slope 2.39), so that figure is a rough one. The specification's stretch row on the selective-mode IIP3 (at least -15 dBm) is judged on the model, whose IIP3 and compression point at each corner are rows of the electrical characteristics (two tones at 2.395 and 2.405 GHz, the mean over -50, -45 and -40 dBm a tone, and one tone at 2.405 GHz). The model meets the stretch row at tt and ss_hot and misses it at ss_cold and ff_cold, where the trim picks a lower Q code and the cross pair runs at a lower overdrive, and the transistor records agree. Against the records the model's selective-mode IIP3 is within 1.3 dB at tt, ss_cold and ff_cold and 2.7 dB high at ss_hot, where the pair is most linear and the mixer's gate capacitance, which the model leaves out, weighs more. At tt the model bench also sets a one-power transistor two-tone beside the model's, and the two differ by less than 1 dB (the row "IIP3 of the model against a transistor two-tone"). The model does not give wide-mode linearity: its input stage's cubic comes from a DC sweep without the source coil's feedback, and it has no limit on the output swing, which sets the wide-mode compression.
+The specification's stretch row on the selective-mode IIP3 (at least -15 dBm) is judged on the model, which meets it at every corner (CI run, clean clone of commit 79103e1). The transistors miss it at ff_cold by 0.8 dB, and the model reads 1.4 to 1.7 dB above the transistors at tt and ss_cold but 2.6 and 2.8 dB above at ss_hot and ff_cold. The model's cubic term comes from a DC sweep of the pair, where the slices' tails follow the swing. The model does not give wide-mode linearity: its input stage's cubic comes from a DC sweep without the source coil's feedback, and it has no limit on the output swing, which sets the wide-mode compression.
 
 Area
 ----
@@ -247,7 +237,7 @@ Area
 .. include:: datasheet_figures.rst
    :start-after: .. area of the drawn cells
 
-The core area is the sum of the four drawn cells. dorq_bias is not drawn, and the supply decoupling, the pad estimates and the coils lie outside the drawn cells. None of them is counted. The top level has no layout, and the sum leaves out the spacing and wiring between the cells.
+The core area is the sum of the five drawn cells. The supply decoupling, the pad estimates and the coils lie outside the drawn cells. None of them is counted. The top level has no layout, and the sum leaves out the spacing and wiring between the cells.
 
 Curves
 ------

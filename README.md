@@ -132,4 +132,4 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 ## Cost
 
-Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run (a `kick` run takes 40 to 60 s of CPU). The `model` bench is the longest at typical (about 8 minutes, with its transistor two-tone and the loop's run against the model), and the `flow` bench takes about a minute on 2 cores. The whole `signoff run` of the amplifier, with its 48 mismatch samples of `kick`, took 1308 s for its rows and 28 s for its faults on 8 cores, and each drawn cell's configuration 10 to 20 s. A whole `.ci/run` on a clean clone of commit 06f3365, set-up included, took 23 min 26 s (138 CPU minutes) on this 8-core machine. `make crossings` took 22 minutes and `make two-tone` 11 minutes a corner on 8 cores, extracted.
+Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run. On a clean clone of commit 79103e1, with an empty HOME, the whole `.ci/run` took 836 s (13 min 56 s) wall on this 8-core machine, set-up included: the amplifier's rows 743 s, its faults 28 s, each drawn cell's configuration 10 to 20 s. Of the 4814 s of ngspice time in the amplifier's run folders (one thread a run), `kick` with its 48 mismatch samples took 71%, `model` 9%, `tone` 8%, `ac` 4% and `tune` 2%, and the rest under 2% each. The CPU time of that `.ci/run` was not measured; `signoff run` of the amplifier alone on 5 cores, one commit before the replica's cascode, used 76 CPU minutes. That leaves about 16 minutes of the 30-minute aim for the replica's benches. `make two-tone` takes about 20 minutes for two corners side by side on 8 cores, extracted.
