@@ -16,8 +16,8 @@ RESET = ROOT / "tests" / "loop" / "dorq_q_cal_reset.sv"
 TOOLS = ("iverilog", "vvp", "yosys", "yosys-config")
 
 # checks and samples the benches make with their own seed and clock counts
-CHECKS = 151358
-RESET_SAMPLES = 1094
+CHECKS = 696448
+RESET_SAMPLES = 7748
 
 
 def run(command, log, work):
@@ -54,6 +54,7 @@ def main():
     text = simulate("loop_bench", [RTL, BENCH], work)
     failures = count(text, "failures", "loop bench finished", "loop bench")
     checks = count(text, "checks", "loop bench finished", "loop bench")
+    passed_over = count(text, "passed_over", "loop bench finished", "loop bench")
     if checks < CHECKS:
         cli.fail(f"loop bench made {checks} checks, fewer than {CHECKS}")
 
@@ -74,7 +75,7 @@ def main():
             cli.fail(f"{name}: {samples} samples, not {RESET_SAMPLES}")
         unknown += count(text, "reset_unknown", "reset test finished", name)
 
-    cli.figures([("failures", failures), ("reset_unknown", unknown), ("checks", checks)])
+    cli.figures([("failures", failures), ("reset_unknown", unknown), ("checks", checks), ("passed_over", passed_over)])
 
 
 if __name__ == "__main__":
