@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias
+CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias dorq_tail_enable dorq_replica_bank
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/dorq_*.tcl))
@@ -9,7 +9,7 @@ MODEL := build/model/dorq_tank_lna.osdi build/model/dorq_replica_detector.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone tune kick power dac supply coils idle open_mode
 
-.PHONY: all setup schematics netlist layout model benches plots two-tone crossings test pytest signoff clean
+.PHONY: all setup netlist layout model benches plots two-tone crossings test pytest signoff clean
 
 all: benches
 
@@ -18,11 +18,6 @@ setup:
 	apt-get install -y -qq --no-install-recommends make > /dev/null
 	python3 -m venv .venv
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test,plots]'
-
-# the bank and the dac are regular arrays, typed out by their own scripts
-schematics:
-	python3 xschem/dorq_cap_bank.py
-	python3 xschem/dorq_tail_dac.py
 
 netlist: $(NETLISTS)
 
@@ -39,6 +34,9 @@ build/layout/%.mag: layout/%.tcl
 	rm -f $@ $(@D)/$*.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1
 	@test -s $@ && test -s $(@D)/$*.gds || { tail -n 20 $(@D)/$*.log; exit 1; }
+
+# the replica bank sets its own sizes and draws with the main bank's script
+build/layout/dorq_replica_bank.mag: layout/dorq_cap_bank.tcl
 
 model: $(MODEL)
 

@@ -1,43 +1,49 @@
+# a value set before this script is kept, so dorq_replica_bank can source it at its own sizes
+proc default {name value} {
+    upvar #0 $name var
+    if {![info exists var]} {set var $value}
+}
+
 # fixed tank capacitor, re-sized to centre the band
-set fix_w 20.0
-set fix_l 10.6
+default fix_w 20.0
+default fix_l 10.6
 
 # unit slice
-set unit_w 8.8
-set unit_l 8.8
-set sw_w 5
-set sw_nf 9
-set sw_l 0.15
-set bits {1 2 4 8}
+default unit_w 8.8
+default unit_l 8.8
+default sw_w 5
+default sw_nf 9
+default sw_l 0.15
+default bits {1 2 4 8}
 
 # mos capacitors, inverters, bias resistors
-set mcap_w 5
-set mcap_nf 38
-set mcap_l 0.5
-set inv_wp 1
-set inv_wn 0.5
-set inv_l 0.15
-set res_w 0.35
-set res_l 50
+default mcap_w 5
+default mcap_nf 38
+default mcap_l 0.5
+default inv_wp 1
+default inv_wn 0.5
+default inv_l 0.15
+default res_w 0.35
+default res_l 50
 
 # diffusion pitch the device generator uses at each gate length
 set sw_pitch 0.48
 set mcap_pitch 0.79
 
-# floorplan
+# floorplan, rows and the first column placed from the device sizes
 set cap_space 1.2
 set pitch [expr {$unit_w + $cap_space}]
 set mim_gap 3.9
-set x_first 21.8
-set res_row 16.0
+set x_first [expr {$mcap_nf * $mcap_pitch / 2.0 + 2.39 + $unit_w / 2.0}]
+set res_row [expr {$mim_gap + $unit_l + 3.3}]
 set res_step 2.0
-set track_y 24.2
+set track_y [expr {$res_row + 8.2}]
 set track_step 0.9
-set inv_n 29.4
-set inv_p 32.7
+set inv_n [expr {$res_row + 13.4}]
+set inv_p [expr {$res_row + 16.7}]
 set a_tap 1.5
 
-set cell dorq_cap_bank
+default cell dorq_cap_bank
 file delete -force $cell.mag $cell.gds
 
 proc device {name args} {
@@ -214,11 +220,13 @@ rect m4 $strap_x0 [expr {-$strap_out}] [expr {$xf - 0.5}] [expr {-$strap_in}]
 
 # bias resistors, inverters and their wiring
 set res_span [expr {$res_l / 2.0 + 1.0}]
+set res_east 0
 set bit 0
 foreach n $bits first $first_column {
     set xa [expr {[column_x $first] + $a_tap}]
     set yr [expr {$res_row + $bit * $res_step}]
     set xb [expr {$xa + 2.0 * $res_span}]
+    set res_east [expr {max($res_east, $xb)}]
     set xi [expr {[column_x $first] + $pitch / 2.0}]
     set yt [expr {$track_y + $bit * $track_step}]
 
@@ -265,7 +273,7 @@ rect m1 [expr {$inv_first - 1.5}] [expr {$vdd_y - 0.05}] [expr {$inv_last + 1.5}
 
 # substrate ring
 set ring_x0 [expr {$mcap_x - $mcap_half - 1.9}]
-set ring_x1 [expr {$xf + $fix_w + 2.7}]
+set ring_x1 [expr {max($xf + $fix_w + 2.7, $res_east + 2.8)}]
 set ring_y1 [expr {max($vdd_y + 1.8, $mim_gap + $fix_l + 1.5)}]
 set ring_y0 [expr {-max($res_row + ([llength $bits] - 1) * $res_step + 1.6, $mim_gap + $fix_l + 1.5)}]
 proc ring_side {x0 y0 x1 y1} {
