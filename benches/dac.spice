@@ -1,6 +1,6 @@
 * tail current over the q codes, into the cross pair
 
-.param bank=0 qcode=0 mode=1 iref_scale=1
+.param bank=0 qcode=0 mode=1 replica_en=0 iref_scale=1
 .param codes_from_zero=0 code_at=1n
 .include drivers.spice
 

@@ -23,11 +23,11 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def deck(title, params, control, options=None):
+def deck(title, params, control, options=None, fixture="fixture.spice"):
     lines = [f"* {title}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'benches' / 'fixture.spice'}"]
+             f".include {ROOT / 'benches' / fixture}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     if options:
         lines.append(options)
@@ -63,9 +63,15 @@ def read(name):
         cli.fail(str(error))
 
 
-def tank_impedance(plot):
+MAIN = ("v(out_p)", "v(out_n)")
+REPLICA = ("v(xdut.rep_p)", "v(xdut.rep_n)")
+# the replica fixture's own nodes, where it runs without the amplifier
+REPLICA_ALONE = ("v(rep_p)", "v(rep_n)")
+
+
+def tank_impedance(plot, nodes=MAIN):
     """Scale and differential tank voltage of one plot (an impedance under a 1 A test current)."""
-    return plot.scale, plot.get("v(out_p)") - plot.get("v(out_n)")
+    return plot.scale, plot.get(nodes[0]) - plot.get(nodes[1])
 
 
 def sweep(start, stop, points=WINDOW_POINTS):
@@ -78,7 +84,8 @@ def sweep_like(name):
     return sweep(frequency[0], frequency[-1], len(frequency))
 
 
-DRIVERS = {"bank": [f"vbank{bit}" for bit in range(4)], "qcode": [f"vq{bit}" for bit in range(4)], "mode": ["vmode"]}
+DRIVERS = {"bank": [f"vbank{bit}" for bit in range(4)], "qcode": [f"vq{bit}" for bit in range(4)], "mode": ["vmode"],
+           "replica_en": ["vreplica_en"]}
 
 
 def code_lines(params):
@@ -95,13 +102,19 @@ def code_lines(params):
     return lines
 
 
-def tank_sweeps(prefix, settings):
-    """Tank impedance for each (name, params, sweep) in settings, one ngspice run, one raw file each."""
+def tank_sweeps(prefix, settings, nodes=MAIN):
+    """Tank impedance for each (name, params, sweep) in settings, one ngspice run, one raw file each.
+
+    nodes picks the tank, the main one, the replica or the replica alone in its own fixture, and the
+    test current goes into that one alone.
+    """
     control = []
     for name, params, analysis in settings:
-        control += [*code_lines(params), analysis, f"write {prefix}_{name}.raw v(out_p) v(out_n)", "destroy all"]
-    simulate(prefix, deck(f"tank impedance, {prefix}", {"emf_ac": 0, "itest_ac": 1}, control))
-    return {name: tank_impedance(read(f"{prefix}_{name}.raw")) for name, _, _ in settings}
+        control += [*code_lines(params), analysis, f"write {prefix}_{name}.raw {' '.join(nodes)}", "destroy all"]
+    current = {"emf_ac": 0, "itest_ac": int(nodes == MAIN), "itest_rep_ac": int(nodes != MAIN)}
+    fixture = "replica_fixture.spice" if nodes == REPLICA_ALONE else "fixture.spice"
+    simulate(prefix, deck(f"tank impedance, {prefix}", current, control, fixture=fixture))
+    return {name: tank_impedance(read(f"{prefix}_{name}.raw"), nodes) for name, _, _ in settings}
 
 
 def resonance(frequency, impedance, what):
@@ -118,16 +131,22 @@ def window_sweep(frequency, impedance, what):
         cli.fail(f"{what}: {error}")
 
 
+def wide_sweeps():
+    """Windows, wide-mode tank sweeps and resonances of every bank code, which the trim starts from."""
+    coarse = tank_sweeps("trim_coarse", [(code, {"mode": 0, "bank": code}, COARSE_SWEEP) for code in range(16)])
+    windows = {code: window_sweep(*coarse[code], f"wide mode, bank code {code}, coarse sweep") for code in coarse}
+    wide_tank = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}, windows[code]) for code in range(16)])
+    wide = {code: resonance(*wide_tank[code], f"wide mode, bank code {code}") for code in wide_tank}
+    return windows, wide_tank, wide
+
+
 def channel_trim():
     """The trim's codes, with the sweeps that fed it.
 
     The selective sweeps run on the points of the trimmed bank code's wide sweep, so that the model
     can take the pair's admittance as a difference of the two.
     """
-    coarse = tank_sweeps("trim_coarse", [(code, {"mode": 0, "bank": code}, COARSE_SWEEP) for code in range(16)])
-    windows = {code: window_sweep(*coarse[code], f"wide mode, bank code {code}, coarse sweep") for code in coarse}
-    wide_tank = tank_sweeps("trim_bank", [(code, {"mode": 0, "bank": code}, windows[code]) for code in range(16)])
-    wide = {code: resonance(*wide_tank[code], f"wide mode, bank code {code}") for code in wide_tank}
+    windows, wide_tank, wide = wide_sweeps()
     selective_tank, selective = {}, {}
 
     def selective_at(bank):

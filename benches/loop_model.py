@@ -7,9 +7,9 @@ from measure import cli
 RTL = lna.ROOT / "rtl" / "dorq_q_cal.sv"
 OSDI = [lna.ROOT / "build" / "model" / f"{name}.osdi" for name in ("dorq_tank_lna", "dorq_replica_detector")]
 
-# reset, then 16 codes of 64 clocks of 10 ns, the loop's own settle count
+# reset, then 16 codes of 256 clocks of 10 ns, the loop's own settle count
 RESET_END = 20e-9
-SEARCH_END = RESET_END + 16 * 64 * 10e-9 + 200e-9
+SEARCH_END = RESET_END + 16 * 256 * 10e-9 + 200e-9
 STEP = 20e-12
 SAVED = 1e-9
 
@@ -40,22 +40,22 @@ def deck(name, card, bank, image):
              ".model detector dorq_replica_detector amplitude=50m tau=5n",
              "Vdd vdd 0 {vdd}",
              *bits,
-             "Vmode mode 0 {vdd}",
              "Rrf_p rf_p 0 50",
              "Rrf_n rf_n 0 50",
-             "Nreplica rf_p rf_n out_p out_n bank0 bank1 bank2 bank3 q0 q1 q2 q3 mode vdd 0 dorq_model",
+             "Nreplica rf_p rf_n out_p out_n bank0 bank1 bank2 bank3 q0 q1 q2 q3 replica_en vdd 0 dorq_model",
              f"Inoise out_n out_p dc 0 trrandom(2 {STEP:g} 0 {NOISE_SIGMA:g} 0)",
              "Ndetector out_p out_n flag vdd 0 detector",
              "",
-             "* clock, reset and flag into the loop; its code bus out to the replica's q pins",
+             "* clock, reset and flag into the loop; its code bus and replica_en out to the replica's pins",
              "Aclock 0 clk clock",
              ".model clock d_osc cntl_array=[-1 1] freq_array=[100meg 100meg]",
              f"Vreset reset_level 0 pwl(0 0 {RESET_END:g} 0 {RESET_END + 100e-12:g} {{vdd}})",
-             "Ainputs [reset_level flag] [rst_n osc] to_logic",
+             "Vcal_start cal_start_level 0 0",
+             "Ainputs [reset_level cal_start_level flag] [rst_n cal_start osc] to_logic",
              ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-             "Aloop [clk rst_n osc] [code3 code2 code1 code0 done no_onset] loop",
+             "Aloop [clk rst_n cal_start osc] [code3 code2 code1 code0 done no_onset enable] loop",
              f'.model loop d_cosim simulation="ivlng" sim_args=["{image}"]',
-             "Aoutputs [code3 code2 code1 code0 done no_onset] [q3 q2 q1 q0 done_level no_onset_level] to_level",
+             "Aoutputs [code3 code2 code1 code0 done no_onset enable] [q3 q2 q1 q0 done_level no_onset_level replica_en] to_level",
              ".model to_level dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
              # steps of 20 ps at most, saved every 1 ns
              f".options seed={seed} interp",

@@ -3,7 +3,7 @@ import os
 import numpy as np
 
 import lna
-import replica
+import loop_model
 from measure import MeasureError, cli, fit, iip3, rf, trim
 from two_tone import OPTIONS, SINGLE_STOP, emf_amplitude, output, tone_gains
 
@@ -32,7 +32,7 @@ def cell_deck(title, q_code, lines, control):
     return "\n".join([f"* {title}",
                       f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}",
-                      f".param bank=0 qcode={q_code} mode=1 iref_scale={scale} codes_from_zero=0 code_at=1n",
+                      f".param bank=0 qcode={q_code} mode=1 replica_en=0 iref_scale={scale} codes_from_zero=0 code_at=1n",
                       f".include {lna.ROOT / 'benches' / 'drivers.spice'}",
                       "Vbench vdd_bench 0 {vdd}",
                       "Vdd vdd 0 {vdd}",
@@ -88,7 +88,7 @@ def model_deck(title, parameters, params, control, options=""):
              f".include {lna.ROOT / 'benches' / 'model_fixture.spice'}",
              *[f".param {name}={value}" for name, value in params.items()],
              model_card(parameters), options,
-             ".control", f"pre_osdi {replica.OSDI[0]}", *control, ".endc", ".end", ""]
+             ".control", f"pre_osdi {loop_model.OSDI[0]}", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -190,15 +190,15 @@ def loop_cases(bank, q_code, parameters, tank):
         law, _ = pair_law(wide_top, top_tank, top, top_code, tank, 0)
         cases["_top"] = (0, top_code, {**parameters, **law})
 
-    image = replica.compile_loop()
-    decks = [(f"loop{suffix}", replica.deck(f"loop{suffix}", model_card({**values, "g_scale": 1 / (1 - 1 / trim.RATIO)}),
+    image = loop_model.compile_loop()
+    decks = [(f"loop{suffix}", loop_model.deck(f"loop{suffix}", model_card({**values, "g_scale": 1 / (1 - 1 / trim.RATIO)}),
                                             case_bank, image))
              for suffix, (case_bank, _, values) in cases.items()]
     lna.simulate_all(decks, "MODEL_JOBS")
 
     figures, gaps = {}, []
     for suffix, (case_bank, trimmed, _) in cases.items():
-        code, none = replica.held_code(f"loop{suffix}")
+        code, none = loop_model.held_code(f"loop{suffix}")
         figures.update({f"loop_bank{suffix}": case_bank, f"loop_code{suffix}": code, f"loop_trim_code{suffix}": trimmed,
                         f"loop_no_onset{suffix}": none})
         gaps.append(abs(code - trimmed))

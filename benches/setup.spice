@@ -1,6 +1,6 @@
 * bench settings
-.param bank=8 qcode=15 mode=1
-.param emf_ac=1 itest_ac=0
+.param bank=8 qcode=15 mode=1 replica_en=0
+.param emf_ac=1 itest_ac=0 itest_rep_ac=0
 .param tone_amp=0 tone_freq=2.4g
 .param second_amp=0 second_freq=2.39g
 .param kick_amp=0 kick_at=2n kick_width=100p

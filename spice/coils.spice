@@ -18,3 +18,9 @@ Rseries_n mid_n n {6.283185307*f*ldiff/(4*q)}
 K1 L1 L2 {k}
 Rparallel p n {2*q*6.283185307*f*ldiff}
 .ends coil_tank
+
+* replica tank coil, 11/6 of the tank coil's inductance
+* q and fpeak are its own, so that a coil whose q or peak differs from the tank coil's can be run
+.subckt coil_replica p n ct params: ldiff=3.6667n k=0.6 q=8 fpeak=2.45g
+Xhalves p n ct coil_tank ldiff={ldiff} k={k} q={q} f={fpeak}
+.ends coil_replica

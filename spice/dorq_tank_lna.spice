@@ -1,6 +1,7 @@
 * dorq_tank_lna top level
 
-.subckt dorq_tank_lna rf_p rf_n out_p out_n iref bank0 bank1 bank2 bank3 q0 q1 q2 q3 mode vdd vss params: ls=1.1n
+.subckt dorq_tank_lna rf_p rf_n out_p out_n iref bank0 bank1 bank2 bank3 q0 q1 q2 q3 mode replica_en osc_flag vdd vss
++ params: ls=1.1n q_replica=8 fpeak_replica=2.45g
 
 * pad estimates
 Cpad_p rf_p vss 100f
@@ -25,8 +26,14 @@ Xdecap_mos vss decap_gate vss vss sky130_fd_pr__nfet_01v8 W=750 L=4 nf=150 ad=10
 Xbank out_p out_n bank0 bank1 bank2 bank3 vdd vss dorq_cap_bank
 * one tail a q bit, so every slice of the cross pair runs at the full-scale current density
 Xcross out_p out_n tail0 tail1 tail2 tail3 vss dorq_cross_pair
-Xdac tail0 tail1 tail2 tail3 dac_ref q0 q1 q2 q3 mode vdd vss dorq_tail_dac
+Xdac tail0 tail1 tail2 tail3 dac_ref q0 q1 q2 q3 tail_enable vdd vss dorq_tail_dac
+* main tail off while the replica runs, so the search draws about the selective mode's power
+Xenable mode replica_en tail_enable vdd vss dorq_tail_enable
 Xbias iref rf_p rf_n dac_ref vdd vss dorq_bias
+
+* replica tank and detector for the power-up loop
+Xreplica rep_p rep_n dac_ref bank0 bank1 bank2 bank3 q0 q1 q2 q3 replica_en osc_flag vdd vss dorq_replica
++ q_coil={q_replica} fpeak_coil={fpeak_replica}
 
 * estimated wire loads between blocks
 Cwire_out_p out_p vss 20f
@@ -37,6 +44,8 @@ Cwire_tail1 tail1 vss 10f
 Cwire_tail2 tail2 vss 10f
 Cwire_tail3 tail3 vss 10f
 Cwire_dac_ref dac_ref vss 15f
+Cwire_dac_ref_replica dac_ref vss 15f
+Cwire_enable tail_enable vss 10f
 Cwire_rf_p rf_p vss 10f
 Cwire_rf_n rf_n vss 10f
 .ends dorq_tank_lna
