@@ -44,6 +44,10 @@ def deck(name, card, bank, image):
              "Rrf_n rf_n 0 50",
              "Nreplica rf_p rf_n out_p out_n bank0 bank1 bank2 bank3 q0 q1 q2 q3 replica_en vdd 0 dorq_model",
              f"Inoise out_n out_p dc 0 trrandom(2 {STEP:g} 0 {NOISE_SIGMA:g} 0)",
+             # without a DC path besides the model's coil branches the run stopped on a singular matrix
+             # at out_n at the code step of 5.15 us; 1 Mohm is nothing against the tank's few hundred ohm
+             "Rhold_p out_p vdd 1meg",
+             "Rhold_n out_n vdd 1meg",
              "Ndetector out_p out_n flag vdd 0 detector",
              "",
              "* clock, reset and flag into the loop; its code bus and replica_en out to the replica's pins",
