@@ -9,7 +9,7 @@ MODEL := build/model/dorq_tank_lna.osdi build/model/dorq_replica_detector.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac tone tune kick power dac supply coils idle open_mode
 
-.PHONY: all setup netlist layout model benches plots two-tone crossings test pytest signoff clean
+.PHONY: all setup netlist layout model benches plots two-tone crossings search test pytest signoff clean
 
 all: benches
 
@@ -71,6 +71,14 @@ two-tone: netlist layout
 # recorded in doc/crossings_schematic.rst or doc/crossings_extracted.rst
 crossings: netlist layout
 	$(PYTHON) benches/crossings.py build/crossings
+
+# the whole power-up search on the transistor replica at typical, at the trimmed bank code and at code 0,
+# outside the sign-off run, recorded in doc/search_schematic.rst or, once every cell it simulates is
+# extracted, doc/search_extracted.rst. SEARCH_FLAGS=--schematic runs it on the schematics, several times faster.
+SEARCH_FLAGS ?=
+search: netlist layout
+	set -o pipefail; signoff sim signoff/dorq_tank_lna.toml search --corner tt --samples 0 $(SEARCH_FLAGS) --out build/search | tee build/search.log
+	$(PYTHON) benches/search.py record build/search/spec/search/tt build/search.log doc
 
 test: pytest signoff
 

@@ -196,8 +196,16 @@ def main():
     lna.simulate_all([transient("growth", 0, growth_code, done + AFTER_DONE, sigma, done),
                       transient("below", 0, first - 1, below_stop, sigma)], "REPLICA_JOBS")
 
+    # the run starts with no swing, and the envelope follows exp(rate t) only once it is well above the
+    # noise level that the injected current reaches at this rate
+    scale = onset.noise_rms(density * crossings[first - 1].g / abs(crossings[growth_code].g), abs(crossings[growth_code].g),
+                            crossings[growth_code].c)
+    low = max(GROWTH_LOW, 20 * scale)
+    high = max(GROWTH_HIGH, 3 * low)
+    if high > guess / 10:
+        raise MeasureError(f"growth window {1e3 * low:g} to {1e3 * high:g} mV reaches a tenth of the limit cycle")
     time, growth, flag = swing("growth")
-    fitted = onset.fitted_growth_rate(time, growth, GROWTH_LOW, GROWTH_HIGH, crossings[growth_code].f0)
+    fitted = onset.fitted_growth_rate(time, growth, low, high, crossings[growth_code].f0)
     grid, magnitude = onset.envelope(time, growth, crossings[growth_code].f0)
     cycle = float(np.mean(magnitude[(grid > 0.95 * done) & (grid <= done)]))
     k3 = onset.k3_from_limit_cycle(cycle, replica_r[growth_code])
@@ -213,7 +221,8 @@ def main():
     figures = [("threshold_mv", 1e3 * detector), ("k3_carrier", k3), ("growth_code", growth_code),
                ("growth_r_minus_1_pct", 100 * (replica_r[growth_code] - 1)),
                ("growth_rate_ac_per_us", rate * 1e-6), ("growth_rate_fit_per_us", fitted * 1e-6),
-               ("growth_error_pct", 100 * abs(fitted / rate - 1)), ("limit_cycle_growth_mv", 1e3 * cycle),
+               ("growth_error_pct", 100 * abs(fitted / rate - 1)), ("growth_fit_from_mv", 1e3 * low),
+               ("growth_fit_to_mv", 1e3 * high), ("limit_cycle_growth_mv", 1e3 * cycle),
                ("flag_edge_ns", 1e9 * time[edge[0]]),
                ("flag_edge_predicted_ns", 1e9 * onset.flag_time(rate, start, detector)),
                ("swing_after_done_mv", 1e3 * float(np.max(quiet))),
