@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias dorq_tail_enable dorq_replica_bank
+CELLS := dorq_input_pair dorq_cap_bank dorq_cross_pair dorq_tail_dac dorq_bias dorq_tail_enable dorq_replica_bank dorq_osc_detect
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/dorq_*.tcl))

@@ -17,7 +17,12 @@ Block diagram
     (PTAT)      |                                           dorq_cap_bank   <-- bank[3:0]
                 |                                           dorq_cross_pair
                 +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail[3:0], one a slice
-                                                             <-- q[3:0], mode
+                |                                            <-- q[3:0], dorq_tail_enable <-- mode, replica_en
+                |
+                |   replica: the main tank at 6/11 of its admittance
+                +--> dorq_tail_dac --> dorq_cross_pair, coil 3.67 nH, dorq_replica_bank
+                       <-- q[3:0], replica_en              |
+                                               dorq_osc_detect --> osc_flag --> power-up loop
 
 The input pair, the cross pair, the tail DAC, the capacitor bank and dorq_bias are drawn in Magic. dorq_bias holds the reference diode, which is also the DAC reference, and the replica of M1 that biases the input gates through res_high_po. The replica sits under a copy of M1's cascode, so its drain follows M1's. The cross pair is four slices, one on each Q code bit's tail. The top level joins the cells with the coil models, a 100 fF pad estimate on each rf pin, the supply decoupling at the centre tap and estimated wire loads between the cells.
 
@@ -48,6 +53,12 @@ Ports
    * - mode
      - input
      - Low for wide mode (tail off), high for selective mode, pulled down to wide mode when open
+   * - replica_en
+     - input
+     - 1 turns the replica's tail and the oscillation detector on and the main tail off; the power-up loop holds it high from reset release or cal_start until done. An open pin is pulled down
+   * - osc_flag
+     - output
+     - 1.8 V CMOS, high while the replica oscillates, into the power-up loop's synchroniser
    * - vdd, vss
      - supply
      - 1.8 V supply and ground

@@ -457,14 +457,68 @@ The pair's DC conductance at the trimmed q code is within 0.6% of its AC conduct
 
 At tt the bench also runs the transistors' two-tone at -45 dBm a tone at the model's tones, which gave -12.8 dBm against the model's -12.0 dBm (row model_iip3_gap, 0.86 dB). The recorded transistor two-tones of ``make two-tone`` (2.39 and 2.40 GHz, three powers, extracted) gave -13.2, -17.7, -9.6 and -21.2 dBm at tt, ss_cold, ss_hot and ff_cold, so the model reads within 1.3 dB of them except at ss_hot, where it reads 2.7 dB high. There the pair is at its highest overdrive and most linear, so the parts the model leaves out weigh more, the mixer's gate capacitance on the tank above all. The model's selective-mode compression point reads 0.4 to 4.1 dB high against the records (-18.0 against -20.2 dBm at tt, -13.3 against -17.4 dBm at ss_hot). The model gives no wide-mode linearity: the input pair's cubic from its DC sweep, with no source coil, gave a wide-mode IIP3 of -3.9 dBm at tt in a trial run against +2.9 dBm recorded, and a strong-tone run of the input pair into a shorted tank showed its gain rising, not falling, with drive. The wide mode's compression comes from the output swing, which the model does not limit.
 
+Replica tank and detector
+-------------------------
+
+The power-up loop searches the q code against a replica tank that starts to oscillate where the main tank's Q ratio reaches the trim's 2.2, that is where the main tank's r reaches 6/11. The replica is the main tank at 6/11 of its admittance, so the same negative conductance gives it 11/6 of the main tank's r at the same frequency, and it oscillates from r = 6/11 of the main tank on. Its negative conductance comes from second instances of ``dorq_cross_pair`` and ``dorq_tail_dac``, unchanged, on the same reference line, so every slice carries the main slice's tail current at every corner. The replica DAC's mode pin is ``replica_en``. Its tank (``spice/dorq_replica.spice``) is a 3.667 nH centre-tapped coil model with its own Q and Q-peak parameters, ``dorq_replica_bank`` (the main bank at 6/11, sizes below), off copies of the input pair's cascodes at 6/11 (43.6 um, gate and source at vdd), copies of the mixer's gates at 6/11 less the detector's input, wire estimates at 6/11, and ``dorq_osc_detect``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of dorq_replica_bank
+     - Main bank
+     - Replica bank
+   * - Unit MIM
+     - 8.8 x 8.8 um
+     - 6.48 x 6.48 um: the MIM's edge term makes 6/11 of the capacitance 6.46 um, raised to 6.48 um so that the extracted swing holds 6/11
+   * - Unit switch
+     - 45 um (9 x 5 um)
+     - 25.1 um (5 x 5.02 um), about 2% over 6/11 because the extracted unit carries more capacitance in series with Ron; the fingers stay in the main switch's model bin
+   * - MOS capacitors
+     - 190 um (38 x 5 um), L 0.5 um
+     - 103.6 um (21 x 4.935 um), L 0.5 um
+   * - Deselect resistors
+     - 0.35 x 50 um
+     - 0.35 x 91.6 um, a little under 11/6 of the resistance because the longer bar puts more of its own capacitance on the switch nodes
+   * - Fixed MIM
+     - two of 20 x 10.6 um
+     - two of 11 x FIXED_L um, trimmed on the whole replica so that its centre meets the main tank's
+   * - Inverters
+     - 1 um and 0.5 um
+     - unchanged
+
+The bank is drawn by the main bank's Magic script at the replica's sizes (``layout/dorq_replica_bank.tcl`` sets them and sources ``layout/dorq_cap_bank.tcl``), so its floorplan and matching are the main bank's. The ``replica_bank_ratio`` bench sets the two extracted banks side by side over the 16 codes at 2.4 GHz: the capacitance keeps 6/11 within BANK_C and the conductance within BANK_G over tt, ss_hot and ff_cold (RATIO_RUN). The capacitance ratio moves with the corner because the kit's MIM model has an edge term of 0.15 plus or minus 0.095 um, which no unit size can scale away, and the loss of a switched unit goes as Ron C^2, so it moves about twice as much. The bank carries about a tenth of the tank's loss, so these errors reach r at about a tenth of their size.
+
+Two of the main tank's loads are not passive. The input pair's drains load it with a conductance that rises about as f^2.6, 45, 111 and 182 uS differential at 2.0, 2.4 and 2.8 GHz at tt (``input_pair_output`` bench, RATIO_RUN), 61 uS at 2.4 GHz at ss_hot and 162 uS at ff_cold. The off cascode copies have none of it, so with passive dummies alone the replica's r read 1.9 to 4.4% above 11/6 of the main tank's at tt and up to 7.5% at ff_cold, and the onset came one code early at ff_cold. The detector's input pair takes some of it back, and a res_high_po across the replica's tank nodes (CASCODE_LOSS) puts back the rest at tt. Over the corners the spread of the pair's conductance stays: the replica's r against 11/6 of the main tank's at the trimmed codes lies within RATIO_SPREAD (``onset`` bench, ratio_error_pct, RATIO_RUN), inside the 3% that the plan gives the systematic part.
+
+The replica's centre meets the main tank's within CENTRE_SPREAD at bank codes 0, trimmed and 15 at every corner (row replica_centre), after the fixed MIM was trimmed for the pair's capacitance, which the replica carries at 11/6 of its share, and for the detector's input.
+
+Detector
+~~~~~~~~
+
+DETECTOR_TEXT
+
+Search and benches
+~~~~~~~~~~~~~~~~~~
+
+During the search ``replica_en`` turns the replica's tail on and, through ``dorq_tail_enable`` (an inverter on mode and a NOR with replica_en, L 0.5 um, a 250 kohm pull-down on mode so that an open pin reads wide), the main tail off. The search then draws SEARCH_POWER mW at tt against POWER_SEL mW in selective mode (``power``, CI run). With mode high and replica_en low the gate's output holds the main DAC's mode pin high against that DAC's own 250 kohm pull-down, so the ``idle`` figure rose by about 7 uA, to IDLE_RANGE uA over the corners against the 20 uA allowed.
+
+The ``onset`` bench runs the trim and then, at bank codes 0, trimmed and 15, the main tank's trim code and the replica's r at every q code from the real part of its tank admittance where its susceptance crosses zero, which holds on either side of onset. The onset is the lowest code whose r reaches 1 (15 where none does). The bench also takes the detector's threshold (the detector alone on a 2.4 GHz tone ramped over 2 us) and the replica's output noise one code below each onset from ``.noise``, which gives the stationary level the search leaves there. From r - 1 and the capacitance at the onset code the envelope grows as exp(t g / (2 C)), so the flag time is ln(threshold / start) over that rate. Where it exceeds the settle count less the synchroniser (2540 ns) the search holds the next code, and row replica_held holds that code within one of the trim's.
+
+The ``replica`` bench runs the replica alone with dorq_bias on an ideal supply, because its transients would cost twice as much with the whole amplifier. It checks the growth law at bank code 0, where every corner has an onset, at the first code with r - 1 of 3% or more: a run seeded with a trrandom current held 50 ps a sample and sized from ``.noise`` of the code below onset (the sinc of the hold included), trapezoidal at 8 ps, whose envelope from 1 to 20 mV gives a growth rate that must lie within 10% of the rate from the AC (row replica_growth). The run goes on to the limit cycle, whose amplitude gives the pair's k3 at the carrier, and then drops replica_en, after which the swing must fall under 1 mV within 50 ns (row replica_quiet). A second run holds the code below onset for three decay times and a 100 ns window, where the flag must stay low (row replica_flag_below) and the noise's rms is printed beside the ``.noise`` figure. With k3 at the carrier, the limit cycle at the code that the search holds must be at least twice the threshold at bank codes 0, trimmed and 15 (row replica_limit_cycle). ``replica_ratio`` holds r_rep / r within 4.5% of 11/6 over 8 mismatch samples at bank 8 and q 14, the typical trim's codes.
+
 Power-up loop
 -------------
 
-``rtl/dorq_q_cal.sv`` searches the q code from reset. The oscillation flag passes a two-flop synchroniser. The loop holds each code for 64 clocks of 10 ns, then samples the flag, and holds the first code at which it is set, or 15 with ``no_onset``. ``done`` enables the main tail. A search takes 64 clocks at onset 0, 576 at onset 8 and 1024 when no code oscillates.
+``rtl/dorq_q_cal.sv`` searches the q code from reset release, or from a cal_start pulse, which the receiver's calibration sequence asserts after the die has warmed (DR36). cal_start comes from a sequencer on the same clock, so it is an ordinary synchronous input; every clock edge that sees it high restarts the search. The oscillation flag passes a two-flop synchroniser. The loop raises replica_en on the first clock after reset release or cal_start, holds each code for 256 clocks of 10 ns while replica_en is high, then samples the flag, and holds the first code at which it is set, or 15 with ``no_onset``. replica_en falls on the clock edge that raises ``done``. A search takes 1 + 256 (code + 1) clocks: 257 at onset 0 and 4097 (41 us) when no code oscillates.
 
-The ``loop`` bench runs the self-checking testbench (onsets 0 to 16, a replica delay of 2 to 5 clocks plus a fraction of one from a fixed seed, eight resets in mid-search, 151,358 checks) and the reset test (every input unknown at time 0, 1094 clock samples through reset, release and a whole search), the latter on the RTL and on Yosys's generic gate-level netlist with Yosys's own cell models. With the reset of q taken out in a scratch copy, the reset test counted 1094 unknown samples on each. Icarus models no metastability, so a synchroniser cut to one flop passes the testbench (0 failures in a scratch copy); a settle count cut short (206 failures) and a missing ``no_onset`` (66) are caught. The ``flow`` bench runs the stock OpenROAD flow on sky130hd with the ss -40 C 1.60 V and ff -40 C 1.95 V libraries (the nearest outside the 1.71 to 1.89 V supply, and -40 C is the slower ss corner and the tighter ff hold corner here) and a 5% derate. It gave a worst setup slack of 5.11 ns (slow) and hold slack of 0.21 ns (fast), no routing violation, 65 cells and 761 um2 of cells on a 50 x 50 um die.
+The settle count comes from the replica's growth near onset (DR27). From thermal level to a 25 mV threshold is about eight growth time constants 2Q / (w (r - 1)), so 2540 ns after the synchroniser catches an r - 1 of about 0.3%. An onset with a smaller r - 1 is caught one code later, and the ``onset`` bench's row replica_held holds that code within one of the trim's.
 
-At tt the ``model`` bench also runs the loop in Icarus under ``d_cosim`` against the model as the replica, with g(q) scaled by 1 / (1 - 1 / 2.5), so the replica starts to oscillate where the main tank reaches the trim's Q ratio. The detector is a second Verilog-A module (``model/dorq_replica_detector.va``), the mean square of the replica's swing over 5 ns against a 50 mV peak. A seeded ``trrandom`` current of 1.4 uA rms, about the tank's own thermal noise, starts the oscillation. The code bus drives the replica's q0 to q3 by pin name through a ``dac_bridge``, and the bench reads the code on those pins. At the trimmed bank code (8) the replica never oscillates and the loop holds 15 with ``no_onset``, as the trim gives 15 with a Q ratio of 2.52, only 1% over the ratio. At bank code 0 the loop holds 9, which is the trim's code there (row loop_model_code, difference 0). With the code bus reversed in that deck (q0 first), the loop held 12 at bank code 0, a difference of 3, so the row catches the slip of DR19.
+The ``loop`` bench runs the self-checking testbench and the reset test in Icarus. The testbench's behavioural replica oscillates only while replica_en is high, gives each code an r that rises about 6 to 9% a code, and raises its flag after (2Q / (w (r - 1))) ln(400), so a code whose flag would come after the sample is passed over and the next is held; the testbench predicts the held code from its own replica and checks q, done, no_onset and replica_en on every clock. It sweeps the onset over 0 to 16, with slow starts near the sample edge, eight resets and eight cal_start pulses in mid-search and eight cal_start pulses after done, half of them after r has fallen 8% as on a warmer die: LOOP_CHECKS checks, LOOP_PASSED codes passed over, 0 failures. The reset test (every input unknown at time 0, cal_start included) counts LOOP_SAMPLES samples through reset, release and a whole search on the RTL and on Yosys's gate-level netlist, 0 unknown. In scratch copies, a settle count of 64 gave 409,933 failed checks, 255 gave 5,707, and a one-flop synchroniser gave 1,298, which the earlier testbench missed; replica_en with no reset gave 1,047 unknown samples (bare Icarus runs, not sign-off figures). The ``flow`` bench runs the stock OpenROAD flow on sky130hd with the ss -40 C 1.60 V and ff -40 C 1.95 V libraries and a 5% derate: FLOW_FIGURES.
+
+At tt the ``model`` bench also runs the loop in Icarus under ``d_cosim`` against the model as the replica, with g(q) scaled by 1 / (1 - 1 / 2.2), so the replica starts to oscillate where the main tank reaches the trim's Q ratio. The loop's replica_en drives the model's mode pin and its code bus the model's q pins by name. The detector is a second Verilog-A module (``model/dorq_replica_detector.va``), the mean square of the replica's swing over 5 ns against a 50 mV peak, and a seeded ``trrandom`` current of 1.4 uA rms starts the oscillation. Without a 1 Mohm hold from each tank node to vdd the 41 us run stopped on a singular matrix at the code step of 5.15 us. LOOP_MODEL_TEXT
+
+The whole search on transistors, the loop in Icarus under ``d_cosim`` against the transistor replica and detector, is too long for CI and runs by ``make search``. SEARCH_TEXT
 
 Planted faults
 --------------
@@ -481,14 +535,17 @@ Each fault is a patch that ``signoff run`` applies to a copy of the project, and
      - A cross-pair gate strapped to its own drain in the layout script
      - LVS of dorq_cross_pair
    * - ``dac_bit3_unit_short``
-     - DAC bit 3 built from seven units, in the schematic and the layout
-     - dac_step_min
+     - DAC bit 3 built from seven units, in the schematic (``Msink3[6:0]``) and the layout
+     - dac_step_min (0.031 LSB at tt in a patched copy)
    * - ``bias_replica_finger_width``
      - The M1 replica in dorq_bias entered with one finger's width (5 um) as its total width
      - power (19.75 mW at tt, extracted, against 18 mW)
    * - ``q_cal_hold_past_onset``
      - The loop steps the code before it tests the flag, so it holds one code past the onset
-     - loop_bench (13,934 failed checks)
+     - loop_bench (10,779 failed checks in a patched copy)
+   * - ``replica_bank_fixed_mim``
+     - REPLICA_FAULT_SLIP
+     - REPLICA_FAULT_CAUGHT
 
 The replica fault doubles the input pair's current and moves the model. Run by ``signoff sim ... model --corner tt`` on a patched copy, the model's gm1 rose from 26.2 to 41.4 mS, gm3 changed sign (from 212 to -67 mS/V^2, the input pair leaving moderate inversion), the selective peak gain from 26.4 to 28.4 dB and the model's IIP3 fell from -12.0 to -14.5 dBm. The model still agreed with the transistors (0.04 dB).
 
@@ -604,6 +661,27 @@ Cascode copy in a model bin with a negative Dsub
 
 Kick at bank code 15 on a numerical floor
    At tt and bank code 15 the kick's envelope falls to about 3 nV by 35 ns, so the decay there reads the simulator's floor and moves with the step (2.5e-6 at 8 ps against 3.2e-6 at 2 ps). Where the ringing still decays, the 8 ps step reads 3 to 6% high against a 2 ps reference. The step stays at 8 ps, because it never flatters the row.
+
+Replica ratio high with passive dummies
+   With off copies of the cascodes and the mixer's gates as the replica's dummies, the replica's r read 1.9 to 4.4% above 11/6 of the main tank's at tt and up to 7.5% at ff_cold, and the onset came one code early at ff_cold (``onset`` bench, detector still a stand-in). Cause: the input pair's drains load the main tank with a conductance of 111 uS differential at 2.4 GHz and tt (``input_pair_output``), which an off device does not have. Fix: the detector's input pair, which loads the replica in the same way (40 uS at tt), stands for the mixer's gates, and a 30 kohm res_high_po across the replica's tank puts back the rest at tt.
+
+Replica centre low
+   With the bank at exactly 6/11, the replica's centre sat 0.2 to 0.8% under the main tank's over the corners. Cause: the replica carries the cross pair's capacitance and its dummies at 11/6 of their share. Fix: the mixer's gate copies were dropped, since the detector's input (19 fF a side) already stands for them, which moved the centres within 0.36%.
+
+Replica transients of gigabytes
+   The first noise-seeded replica transient on the whole amplifier ran for over 10 minutes at 4 GB. Cause: ngspice keeps every node of every step unless told, and every new trrandom sample at 8 ps is a breakpoint that cuts the step. Fix: the transients ``save`` only the nodes they read, run the replica alone with dorq_bias, and hold each noise sample 50 ps, sized with the hold's sinc at the centre.
+
+Hilbert envelope of a growing record
+   The growth fit read its start from a Hilbert envelope, which leaked the large end of the growing record into its quiet start, so no window of 1 to 20 mV could be found in a synthetic test. Fix: the envelope is the record mixed down by the carrier and averaged over two periods, so each value depends on its neighbourhood alone.
+
+.noise with no AC input
+   The replica's ``.noise`` deck stopped with "ac input not found" when the bench supply was named as its input. Fix: the replica's test current, at an AC magnitude of 1, is the input; only the output noise is read.
+
+Loop against the model on a singular matrix
+   With the settle count at 256 clocks the run against the model stopped at 5.15 us, at the step from code 1 to 2, with a singular matrix at a tank node. Fix: 1 Mohm from each of the model's tank nodes to vdd in the deck.
+
+Replica bench without the amplifier's cells
+   The replica bench, listing only the replica's cells, failed on its trim sweeps, which simulate the whole amplifier. Fix: it lists every cell.
 
 Targets missed
 --------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, against the specification and its locked rows, by hand calculation and the kit's model files, and again after the first cut had run in CI, on its netlists, benches and waveforms and on the plan's later stages. The table keeps each serious finding, the fix that was made, and the bench or test that now covers it. Every bench named here runs in ``signoff run`` at every corner unless the row says otherwise.
+The plan was reviewed once before design work, against the specification and its locked rows, by hand calculation and the kit's model files, and again after the first cut had run in CI, on its netlists, benches and waveforms and on the plan's later stages. Two more rounds followed, after the drawn core and the model (DR21 to DR31) and after the linearity stage with the replica's plan (DR32 to DR41). The table keeps each serious finding, the fix that was made, and the bench or test that now covers it. Every bench named here runs in ``signoff run`` at every corner unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -110,10 +110,10 @@ The plan was reviewed once before design work, against the specification and its
      - Open: the model is to be fitted from benches of each part alone.
      - Open
    * - DR23
-     - Nothing turns the replica off after the search, an oscillator beside the LNA.
+     - Nothing turned the replica off after the search, an oscillator beside the LNA.
      - Removes margin
-     - Open: the loop's replica enable comes with the replica in transistors.
-     - Open
+     - The loop drives replica_en, high from reset release or cal_start until done; it enables the replica's DAC and the detector. After done the replica's swing falls below QUIET within 50 ns.
+     - ``replica`` at every corner (row replica_quiet), ``loop`` (replica_en checked on every clock)
    * - DR24
      - The selective-mode IIP3 missed -15 dBm at ss_cold (-16.4 dBm, q 11) and ff_cold (-21.3 dBm, q 10), because at the cold corners the trim reached its ratio with fewer tail units and the pair ran at a low overdrive.
      - Removes the stretch row
@@ -122,18 +122,18 @@ The plan was reviewed once before design work, against the specification and its
    * - DR25
      - The loop's run against the model at the trimmed bank ended on its no-onset fallback, and counted as agreement.
      - A fault passes unseen
-     - Open: the replica's cases are to be chosen where the onset lies inside the range.
-     - Open
+     - Open for the model's replica, which the next stage fits from the transistor replica. With the settle count at 256 clocks the run against the model holds the trim's code at bank codes 8 and 0 at tt without the fallback (loop_no_onset 0 in both). In transistors, the held code is predicted from the AC at bank codes 0, trimmed and 15, and a code with no onset is printed as such.
+     - ``model`` at tt (row loop_model_code, loop_no_onset printed), ``onset`` (row replica_held)
    * - DR26
      - dorq_bias was the last leaf simulated from its schematic.
      - Every whole-amplifier row stays on the schematic
      - dorq_bias is drawn in Magic (mirrors in rows with dummies, the two feed resistors as one array with dummy bars) with its own configuration, and the amplifier's configuration simulates its extraction. The extracted feeds make their full 4kTR noise (``bias_feed_noise``, ratio 1.000 at three corners), and the NF moved by 0.01 dB.
      - ``signoff/dorq_bias.toml`` (DRC, LVS, row bias_m1_current), every row of the amplifier
    * - DR27
-     - The 64-clock settle is shorter than the replica's growth near onset.
+     - The 64-clock settle was shorter than the replica's growth near onset.
      - A fault passes unseen
-     - Open: the settle count is to be sized from the replica's growth.
-     - Open
+     - The settle count is 256 clocks. The flag time at each onset is computed from the AC (r - 1 and the capacitance at the onset code, the noise one code below from ``.noise``, the detector's threshold), and where it exceeds the settle count the search holds the next code, which must still lie within one code of the trim's. The loop's testbench gives its behavioural replica a flag delay that grows as r approaches 1.
+     - ``onset`` at every corner (row replica_held, flag times printed), ``loop`` (row loop_bench)
    * - DR28
      - Slices at full-scale density alone were estimated to gain 2 to 3 dB at ff_cold.
      - Removes the stretch row
@@ -145,14 +145,64 @@ The plan was reviewed once before design work, against the specification and its
      - No extra current: at 15% and 30% more current the sink's drain fell to 5 mV above and 40 mV below its saturation voltage at ss_hot, and r at ss_hot to 0.47 and 0.45. A row of the project's own holds the headroom.
      - ``headroom`` at every corner (row tail_headroom)
    * - DR30
-     - A 5/3 replica cannot be built from the main cells' units at integer ratios.
+     - A 5/3 replica could not be built from the main cells' units at integer ratios.
      - Removes margin
-     - Open: the replica's ratio is budgeted when it is built. With the trim's target at 2.2 the ratio is 11/6.
-     - Open
+     - The replica is the main tank at 6/11 of its admittance with second, unchanged instances of the cross pair and the DAC, so no unit ratio is needed. The ratio's systematic error is RATIO_SPREAD over the corners and bank codes.
+     - ``onset`` at every corner (row replica_onset, ratio_error_pct printed)
    * - DR31
      - The locked mismatch row and replica transients of settle length would be the longest runs in CI.
      - Against the CI time budget
-     - The kick steps at 8 ps. The replica's part is open until the replica is built.
-     - The clean-clone ``.ci/run``; replica part open
+     - The kick steps at 8 ps. The replica's transients run on the replica alone, save only the nodes they read, hold the noise 50 ps a sample and last a few growth or decay times, not a settle count. The whole search on transistors runs outside CI.
+     - The clean-clone ``.ci/run`` (README, Cost), ``make search``
+   * - DR32
+     - A 5/3 replica starts one to two codes above the trim's code once the trim aims at 2.2.
+     - The onset lands one to two codes late
+     - The replica is built at 11/6: a 3.667 nH coil model and dorq_replica_bank at 6/11.
+     - ``onset`` at every corner (row replica_onset)
+   * - DR33
+     - The model's k3 comes from a DC sweep, and its IIP3 reads 2.6 and 2.8 dB high at ss_hot and ff_cold.
+     - The model's linearity can't be trusted where the stretch row is tightest
+     - Open: k3 at the carrier comes with the model fitted from cell benches.
+     - Open (``signoff/pending``: two_tone_ss_hot, two_tone_ff_cold)
+   * - DR34
+     - The crossing table and three datasheet curves describe the earlier design.
+     - A figure names a run that no longer describes the IP
+     - Open: the crossings and the curves are run again with the replica in the next stage.
+     - Open (``signoff/pending``: crossings)
+   * - DR35
+     - The bank and DAC schematics were typed out by a Python schematic writer.
+     - Against the house style
+     - Both are drawn by hand in xschem with one bus-indexed instance a bit, and so is the replica bank; the writer is removed. The redrawn netlists hold the same 65 and 25 devices with the same sizes and nets, and both cells pass LVS against their unchanged layouts. The DAC fault patches the schematic and the layout.
+     - ``signoff/dorq_cap_bank.toml``, ``signoff/dorq_tail_dac.toml``, ``signoff/dorq_replica_bank.toml`` (LVS), fault ``dac_bit3_unit_short``
+   * - DR36
+     - A code held from a cold power-up leaves the Q ratio under 2.0 once the die is hot.
+     - Breaks a binding row in use
+     - The loop has a cal_start input that reruns the search with replica_en as after reset. The crossing run that holds the code found at ss, -40 C and reads the Q ratio at ss, 85 C comes with the next stage.
+     - ``loop`` (cal_start in mid-search and after done, in the reset test too); the crossing is open
+   * - DR37
+     - During the search both tails ran, 19.3 mW at tt, and a mode edge sagged the shared reference.
+     - Breaks the power row during the search
+     - The main DAC's mode pin is mode and not replica_en, from ``dorq_tail_enable``, so the main tail is off and its gate line grounded during the search. The search draws SEARCH_POWER mW at tt.
+     - ``power`` at tt (row search_power), ``signoff/dorq_tail_enable.toml``
+   * - DR38
+     - A 150 ns noise-seeded transient cannot measure a slow start.
+     - The detector's benches depend on the seed
+     - The flag time comes from the AC. Transients check the growth law at the first code with r - 1 of 3% or more (fitted rate within 10% of the AC's, trapezoidal at 8 ps), and the code below onset runs for three decay times.
+     - ``replica`` at every corner (rows replica_growth, replica_flag_below)
+   * - DR39
+     - A 100 mV flag sits at or above the limit cycle at the cold corners.
+     - An onset near the threshold is never flagged
+     - The detector's threshold is THRESHOLD, and the limit cycle at the code the search holds, with k3 taken from the replica's own limit cycle at the carrier, is at least twice it.
+     - ``replica`` at every corner (row replica_limit_cycle), ``signoff/dorq_osc_detect.toml``
+   * - DR40
+     - The ratio budget left out the replica coil's Q.
+     - Removes margin of the one-code row
+     - The budget is 3% systematic, 1.5% coil Q and 1.5% mismatch at 3 sigma. The replica coil model has its own Q and Q-peak parameters. A fixed-seed run of r_rep / r over 8 samples gave MISMATCH. The crossings with the coil's Q off by 1.7% and its peak moved come with the next stage.
+     - ``replica_ratio`` at tt, 8 samples (row replica_ratio_mismatch); the coil crossings are open
+   * - DR41
+     - ``make crossings`` ran out of memory and still exited 0.
+     - A record with rows not measured passes as written
+     - Open: the crossings are run again in the next stage.
+     - Open (``signoff/pending``: crossings)
 
 The review also checked four smaller points. The per-run model loading cost was measured (see the README). The trim is one routine of the measurement package rather than a ``.control`` search. Power is taken from the IP's own supply source, with the mixer load and the reference on a second bench source. The mode pin, an open iref and headroom at ss_cold were held after checking, and the first two are shown by the ``open_mode`` and ``idle`` benches.

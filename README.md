@@ -12,7 +12,12 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
  (PTAT)      |                                           dorq_cap_bank   <-- bank[3:0]
              |                                           dorq_cross_pair
              +--DAC reference (long-channel diode)--> dorq_tail_dac ---+ tail[3:0], one a slice
-                                                          <-- q[3:0], mode
+             |                                            <-- q[3:0], dorq_tail_enable <-- mode, replica_en
+             |
+             |   replica: the main tank at 6/11 of its admittance
+             +--> dorq_tail_dac --> dorq_cross_pair, coil 3.67 nH, dorq_replica_bank
+                    <-- q[3:0], replica_en              |
+                                            dorq_osc_detect --> osc_flag --> power-up loop (rtl/dorq_q_cal.sv)
 ```
 
 ## Results
@@ -95,7 +100,22 @@ Layouts (`make plots`): input pair, cross pair, tail DAC, capacitor bank and bia
 | bank0 to bank3 | input | capacitor bank code, 1.8 V CMOS, code 15 is the lowest centre |
 | q0 to q3 | input | Q code, tail current of the cross-coupled pair, 230 uA a step at 27 C |
 | mode | input | 0 wide (tail off), 1 selective, an open pin is pulled down to wide |
+| replica_en | input | 1 turns the replica's tail and the detector on and the main tail off, held high by the power-up loop from reset release or cal_start until done; an open pin is pulled down |
+| osc_flag | output | 1.8 V CMOS, high while the replica oscillates, into the loop's synchroniser |
 | vdd, vss | supply | 1.8 V, ground |
+
+The power-up loop (`rtl/dorq_q_cal.sv`, synthesisable SystemVerilog) is delivered beside the analog IP for the transceiver's digital block:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | 100 MHz clock, active-low asynchronous reset |
+| cal_start | input | a pulse of one clock or more, synchronous to clk, that restarts the search from q 0 |
+| osc | input | osc_flag, through a two-flop synchroniser |
+| q[3:0] | output | the Q code, to q0 to q3 |
+| done, no_onset | output | the search has ended; no code oscillated and 15 is held |
+| replica_en | output | to the IP's replica_en, high from reset release or cal_start until done |
+
+The loop steps q from 0, waits 256 clocks at each code, and holds the first code at which the synchronised flag is set. A search takes 1 + 256 (code + 1) clocks, at most 41 us.
 
 With iref at zero the circuit is idle. The source coils (1.1 nH, Q 8) and the tank coil (2.0 nH differential, Q 8) are lumped models in `spice/coils.spice`, outside the drawn core. The gate coils (10 nH, Q 30) belong to the board and sit in the test fixture.
 
@@ -103,10 +123,11 @@ With iref at zero the circuit is idle. The source coils (1.1 nH, Q 8) and the ta
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells and their symbols. The input pair, the cross pair and the bias are drawn by hand. The bank and the DAC are regular arrays, typed out by `xschem/dorq_cap_bank.py` and `xschem/dorq_tail_dac.py` (`make schematics`), whose symbols are kept by hand |
-| `layout/` | one Magic script for each of the five cells (input pair, cross pair, DAC, bank, bias), run by `make layout` into `build/layout/` |
-| `spice/dorq_tank_lna.spice` | the top level, hand-written: leaves, coils, pad estimates, supply decoupling, wire loads between blocks |
-| `spice/coils.spice` | two-loss coil models |
+| `xschem/` | the eight leaf cells and their symbols, drawn by hand; the arrays (the banks and the DAC) with one bus-indexed instance a bit |
+| `layout/` | one Magic script for each of the eight cells, run by `make layout` into `build/layout/`; the replica bank's sets its sizes and draws with the main bank's script |
+| `spice/dorq_tank_lna.spice` | the top level, hand-written: leaves, coils, pad estimates, supply decoupling, wire loads between blocks, the replica |
+| `spice/dorq_replica.spice` | the replica tank, hand-written: its coil, bank, cross pair, DAC and detector, and the dummies of the main tank's other loads |
+| `spice/coils.spice` | two-loss coil models, the replica coil with its own Q and Q peak |
 | `benches/` | the test fixture, the benches that sign-off runs, the cells' own benches in `benches/cells/`, the two-tone and the crossing runs |
 | `measure/` | the Python measurement package: raw files, gain, S11, noise figure, tank centre and Q, kick decay, tone fits, IIP3, the channel trim and the model's fits |
 | `model/` | the Verilog-A model of the amplifier and the replica's oscillation detector, compiled by OpenVAF through `make model` into `build/model/` |
