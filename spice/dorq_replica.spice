@@ -22,11 +22,11 @@ Xcas_n rep_n vdd vdd vss sky130_fd_pr__nfet_01v8 W=43.6 L=0.15 nf=8 ad=6.33 as=7
 
 * the input pair's drains load the main tank with about 110 uS differential at 2.4 GHz and tt
 * (60 at ss_hot, 160 at ff_cold, rising about as f^2.6), which the off copies above lack; the
-* replica takes 6/11 of it from the detector's input (40 uS at tt) and this resistor, and the
+* replica takes 6/11 of it from the detector's input (34 uS at tt) and this resistor, and the
 * corners' spread, a few percent of r, stays in the ratio's budget
 Xdrain_loss rep_p rep_n vss sky130_fd_pr__res_high_po W=0.35 L=30 mult=1
 
-* the detector's input, 19 fF a side, stands for the mixer's gates at 6/11 (18.6 fF a side)
+* the detector's input, about 16 fF a side, stands for the mixer's gates at 6/11 (18.6 fF a side)
 
 * estimated wire loads, the tank's at 6/11 and the tails' as the main ones
 Cwire_rep_p rep_p vss 10.9f

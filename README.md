@@ -58,6 +58,23 @@ The noise figure comes from `.noise`, whose MOS models leave out induced gate no
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions, electrical characteristics at each corner, linearity, area and main curves, with every figure marked as coming from the model, the schematic or the extracted layout. Its figure tables are written by `doc/datasheet_table.py` from the `spec/values.csv` of a sign-off run.
 
+The table above is from the CI run of commit 79103e1, before the replica, its detector and the enable gate joined the top level; the CI run of this commit is summarised under Cost. The replica's own figures, from `signoff sim` at tt on the extracted netlists with the detector from its schematic (the detector is not drawn yet):
+
+| Figure | Row | tt |
+|---|---|---|
+| Replica onset against the trim's q code, bank codes 8 (trimmed), 0 and 15 | own, within 1 code | 14 and 14, 12 and 12, none (15) and 15 |
+| Code the search holds against the trim's, from the AC flag time | own, within 1 code | 14, 12, 15 |
+| Replica centre against the main tank's, worst of the three (%) | own, at most 0.5 | 0.32 |
+| Replica r over 11/6 of the main tank's r, at the trim's codes (%) | | +0.4, +1.2, -0.4 |
+| Detector threshold, peak differential at 2.4 GHz (mV, schematic) | cell row 15 to 40 | 25.5 |
+| Limit cycle at the held code over the threshold, least | own, at least 2 | 6.6 |
+| Growth rate, noise-seeded transient against the AC (%) | own, at most 10 | 5.9 |
+| Replica swing 50 to 90 ns after done (mV) | own, at most 1 | 0.27 |
+| Supply power during the search, q 15 (mW) | own, at most 18 at tt | 13.67 |
+| Supply current with iref at zero (uA) | own, at most 20 | 13.6 (16.7 at ff_cold) |
+
+The whole search on transistors, the loop in Icarus under `d_cosim` against the transistor replica and detector (`make search`), ran once at tt on the schematic netlists: it held the trim's code at bank codes 10 and 0 (15 and 12) after 41.0 and 33.3 us (`doc/search_schematic.rst`).
+
 Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KLayout DRC and Magic's with no error, netgen LVS, extraction, and one row on the cell alone at tt, ss_hot and ff_cold (same CI run). The four planted faults (`tests/faults/`) are caught: a cross-pair gate strapped to its own drain by that cell's LVS, a DAC bit built one unit short by the row dac_step_min, the M1 replica in dorq_bias built with one finger's width in its schematic and its layout by the row power (on a patched clean copy of 79103e1, `signoff sim ... model power --corner ss_hot` moved the model's gm1 from 25.5 to 38.3 mS and its IIP3 from -7.0 to -10.4 dBm, and read 19.5 mW at ss_hot), and a loop that holds one code past the onset by the row loop_bench.
 
 | Cell | Area (um2, signoff) | Own row, extracted, over its corners |
@@ -68,7 +85,7 @@ Each drawn cell passes its own configuration (`signoff/CELL.toml`): the kit's KL
 | dorq_cap_bank | 12388 | capacitance swing from code 0 to 15, 878 to 1168 fF |
 | dorq_bias | 1532 | M1's current under its cascode, set by bias_p, 1.59 to 2.17 mA |
 
-The five cells add up to 20,851 um2.
+The five cells add up to 20,851 um2. dorq_tail_enable (507 um2) and dorq_replica_bank (9705 um2) are drawn with their own configurations as well; dorq_osc_detect is a schematic for now, with its own configuration and row judged on it.
 
 Outside CI, `make two-tone` recorded the transistor two-tone on the extracted netlists of commit 79103e1 (`doc/two_tone_extracted_*.rst`). In selective mode it gives -11.7, -14.2, -9.6 and -15.8 dBm at tt, ss_cold, ss_hot and ff_cold, against the model's -10.3, -12.5, -7.0 and -13.0 dBm. At ff_cold the transistors miss -15 dBm by 0.8 dB, and at ss_hot and ff_cold the model reads 2.6 and 2.8 dB high, over the 2 dB aimed for, so both stand in `signoff/pending`. The crossing table of `make crossings` (`doc/crossings_*.rst`) was recorded before the cross pair was sliced and has not been run again.
 
