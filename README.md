@@ -170,4 +170,6 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 ## Cost
 
+On a clean clone of commit 3fc8165, with an empty HOME, the whole `.ci/run` exited 0 in 2760 s (46 min) on this 8-core machine, set-up included, over the 30-minute aim. Two cores were busy with `make search` for the first 20 minutes of it. The amplifier's configuration and seven cells' ended SIGNOFF PASS with the three faults caught, and dorq_osc_detect's SIGNOFF OPEN on its pending row. The replica about doubles the extracted device count of every whole-amplifier bench, and a `kick` run now takes about 2 minutes against 68 s before. The figures of earlier commits follow.
+
 Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run. On a clean clone of commit 79103e1, with an empty HOME, the whole `.ci/run` took 836 s (13 min 56 s) wall on this 8-core machine, set-up included: the amplifier's rows 743 s, its faults 28 s, each drawn cell's configuration 10 to 20 s. Of the 4814 s of ngspice time in the amplifier's run folders (one thread a run), `kick` with its 48 mismatch samples took 71%, `model` 9%, `tone` 8%, `ac` 4% and `tune` 2%, and the rest under 2% each. The CPU time of that `.ci/run` was not measured; `signoff run` of the amplifier alone on 5 cores, one commit before the replica's cascode, used 76 CPU minutes. That leaves about 16 minutes of the 30-minute aim for the replica's benches. `make two-tone` takes about 20 minutes for two corners side by side on 8 cores, extracted.
