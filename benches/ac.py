@@ -14,7 +14,10 @@ def main():
                SPOT, f"write gain_wide.raw {PROBES}", "destroy all",
                *lna.code_lines({"mode": 1}),
                SPOT, f"write gain_sel.raw {PROBES}", "destroy all",
-               "noise v(out_p,out_n) vemf lin 201 2.3g 2.5g", "setplot noise1", "write noise.raw inoise_spectrum"]
+               "noise v(out_p,out_n) vemf lin 201 2.3g 2.5g", "setplot noise1", "write noise.raw inoise_spectrum",
+               # the port's source resistor alone, at 2.4 GHz, from each device's part of the output noise
+               "noise v(out_p,out_n) vemf lin 1 2.4g 2.4g 1", "setplot noise3",
+               "write source_noise.raw onoise_rsource onoise_spectrum inoise_spectrum"]
     lna.simulate("end_to_end", lna.deck("gain, match and noise at the trimmed codes", {"emf_ac": 1, "itest_ac": 0}, control))
 
     figures = {}
@@ -29,7 +32,10 @@ def main():
 
     noise = lna.read("noise.raw")
     density = rf.interpolate(noise.scale, noise.get("inoise_spectrum"), lna.TARGET).real
-    figures["nf_db"] = rf.nf_db(density, 100.0, 290.0)
+    figures["nf_db"] = rf.nf_db(density, 100.0, lna.SOURCE_KELVIN)
+    source = lna.read("source_noise.raw")
+    figures["source_noise_k"] = float(rf.noise_temperature(source.get("onoise_rsource"), source.get("inoise_spectrum"),
+                                                           source.get("onoise_spectrum"), 100.0)[0].real)
 
     # r from the tank conductance at 2.4 GHz, wide against q 15
     g_wide = lna.conductance_at(*wide_tank, lna.TARGET)

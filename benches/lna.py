@@ -14,6 +14,8 @@ from measure import MeasureError, cli, raw, rf, tank, trim  # noqa: E402
 COARSE_SWEEP = "ac lin 101 1.6g 3.6g"
 WINDOW_POINTS = 401
 TARGET = 2.4e9
+# noise temperature of the port's source, to which the noise figure is referred
+SOURCE_KELVIN = 290.0
 DRAWN = ("dorq_input_pair", "dorq_cross_pair", "dorq_tail_dac", "dorq_cap_bank", "dorq_bias", "dorq_tail_enable",
          "dorq_replica_bank", "dorq_osc_detect")
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"

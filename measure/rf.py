@@ -6,7 +6,7 @@ from scipy.constants import k as BOLTZMANN
 
 from measure.errors import MeasureError
 
-__all__ = ["db20", "interpolate", "gain_db", "port_impedance", "s11_db", "nf_db"]
+__all__ = ["db20", "interpolate", "gain_db", "port_impedance", "s11_db", "nf_db", "noise_temperature"]
 
 
 def db20(x):
@@ -71,3 +71,14 @@ def nf_db(input_noise_v_per_rthz, r_source=100.0, t_source=290.0):
     """
     v_n = np.abs(np.asarray(input_noise_v_per_rthz))
     return 10.0 * np.log10(v_n**2 / (4.0 * BOLTZMANN * t_source * r_source))
+
+
+def noise_temperature(output_density, input_density, total_output_density, resistance):
+    """Noise temperature in kelvin of one resistor, from its part of a .noise run's output.
+
+    The resistor's output density over the run's gain (total output over input-referred density)
+    is its own open-circuit density, sqrt(4 k T R).
+    """
+    own = np.abs(np.asarray(output_density)) * np.abs(np.asarray(input_density)) / np.abs(
+        np.asarray(total_output_density))
+    return own**2 / (4.0 * BOLTZMANN * resistance)

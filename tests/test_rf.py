@@ -5,7 +5,7 @@ import pytest
 from scipy.constants import k
 
 from measure import MeasureError
-from measure.rf import db20, gain_db, interpolate, nf_db, port_impedance, s11_db
+from measure.rf import db20, gain_db, interpolate, nf_db, noise_temperature, port_impedance, s11_db
 
 
 @pytest.mark.parametrize("z", [50.0, 100.0 + 50.0j, 200.0, 30.0 - 80.0j])
@@ -33,6 +33,18 @@ def test_nf_of_bare_source():
     assert nf_db(density) == pytest.approx(0.0, abs=1e-9)
     assert nf_db(density * math.sqrt(2.0)) == pytest.approx(3.0103, abs=1e-4)
     assert nf_db(math.sqrt(4.0 * k * 290.0 * 50.0), r_source=50.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_noise_temperature_through_a_gain():
+    # a 100 ohm resistor at 290 K seen at an output 3 times its input, where the whole output is 2 uV/rtHz
+    own = math.sqrt(4.0 * k * 290.0 * 100.0)
+    assert noise_temperature(3.0 * own, 2e-6 / 3.0, 2e-6, 100.0) == pytest.approx(290.0, rel=1e-9)
+    # 317 K is told from 290 K, and the gain is not taken the wrong way up
+    hot = math.sqrt(4.0 * k * 317.0 * 100.0)
+    assert noise_temperature(3.0 * hot, 2e-6 / 3.0, 2e-6, 100.0) == pytest.approx(317.0, rel=1e-9)
+    assert noise_temperature(3.0 * own, 2e-6 * 3.0, 2e-6, 100.0) == pytest.approx(290.0 * 81.0, rel=1e-9)
+    # the same density on 50 ohm is twice as hot
+    assert noise_temperature(own, 1.0, 1.0, 50.0) == pytest.approx(580.0, rel=1e-9)
 
 
 def test_gain_against_available_voltage():
