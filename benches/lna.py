@@ -32,6 +32,8 @@ def deck(title, params, control, options=None, fixture="fixture.spice"):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'benches' / fixture}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
+    # the port's source at 290 K: ngspice puts a resistor at the circuit's temperature plus its dtemp
+    lines.append(f".param source_dtemp={SOURCE_KELVIN - 273.15 - float(os.environ['SIGNOFF_TEMP']):.6g}")
     if options:
         lines.append(options)
     # a crossing's own value, which the fixture's default would otherwise hide

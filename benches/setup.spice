@@ -18,10 +18,13 @@ Rbond vdd_bond vdd 0.2 noisy=0
 * bench supply for the mixer load and the reference
 Vbench vdd_bench 0 {vdd}
 
-* balun, 100 ohm source at 290 K
+* balun and 100 ohm source. The source's noise temperature is the circuit's plus source_dtemp, which
+* lna.deck sets to 290 K less the corner's temperature, so the benches that run .noise see a 290 K
+* source at every corner (row source_noise_temperature); plain decks, which run no .noise, leave it at 0.
+.param source_dtemp=0
 Vemf emf emf_second dc 0 ac {emf_ac} sin(0 {tone_amp} {tone_freq})
 Vemf_second emf_second 0 sin(0 {second_amp} {second_freq})
-Rsource emf primary 100 temp=16.85
+Rsource emf primary 100 dtemp={source_dtemp}
 Ebalun port_p port_n primary 0 1
 Fbalun primary 0 Ebalun -1
 

@@ -690,6 +690,9 @@ trrandom that stops after another breakpoint
 Detector layout with a dead flag
    The detector's first Magic layout passed its script but its extraction never raised the flag in its own threshold deck, and one earlier extraction put the threshold at 69 mV where the schematic gives 25 mV. The cause was not found in this stage. The script is held back, and the detector is simulated from its schematic (``signoff/pending``).
 
+Port source at 317 K
+   The fixture wrote the port's source as a 100 ohm resistor with temp=16.85, meant as 290 K. In ngspice 45 that resistor, alone under ``.noise``, made 4kTR at 317 K at every corner, so every noise figure read 0.22 to 0.28 dB high; the tests of the noise figure were pure Python with a given density. Fix: the source carries dtemp, set by the bench to 290 K less the corner's temperature, and the ``ac`` bench reads the source's own noise temperature from its part of the noise run (row source_noise_temperature, 317 K before the fix and 290 K after it at tt, ``signoff sim ... ac --corner tt``).
+
 Targets missed
 --------------
 

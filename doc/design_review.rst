@@ -204,5 +204,10 @@ The plan was reviewed once before design work, against the specification and its
      - A record with rows not measured passes as written
      - Open: the crossings are run again in the next stage.
      - Open (``signoff/pending``: crossings)
+   * - DR42
+     - The port's source, written temp=16.85, made its noise at 317 K.
+     - Every noise figure 0.22 to 0.28 dB high
+     - The source takes dtemp, set to 290 K less the corner's temperature.
+     - ``ac`` (row source_noise_temperature)
 
 The review also checked four smaller points. The per-run model loading cost was measured (see the README). The trim is one routine of the measurement package rather than a ``.control`` search. Power is taken from the IP's own supply source, with the mixer load and the reference on a second bench source. The mode pin, an open iref and headroom at ss_cold were held after checking, and the first two are shown by the ``open_mode`` and ``idle`` benches.
