@@ -138,10 +138,12 @@ The bank code switches MIM units across the tank and moves its centre frequency 
 
 The receiver's channel calibration chooses both codes. In the testbenches a trim stands for it. The trim picks the bank code whose wide-mode tank centre lies nearest 2.4 GHz. At that bank code it picks the lowest Q code whose loaded Q reaches 2.2 times the wide-mode Q, never a code at which the tank impedance has a negative real part at its peak, and q 15 where no code reaches the ratio. The gain, tone gain, noise figure, S11 and Q ratio below are taken at the trimmed codes, which the table gives for each corner.
 
+On chip the power-up loop below searches the Q code. The search finds the Q code for the bank code on bank0 to bank3 while it runs. Apply the channel's bank code before reset release or cal_start, and pulse cal_start after every change of the bank code. A held code keeps the Q ratio of 2.0 only near the die temperature at which it was searched. Pulse cal_start once the die has warmed and whenever its temperature has moved since the last search. A code searched at another bank code, or at a colder die, can leave the Q ratio under 2.0, which fails the specification's selective-mode Q row.
+
 Power-up loop
 -------------
 
-On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (``rtl/dorq_q_cal.sv``), against a replica tank. The replica is a scaled copy of the tank's active part whose negative conductance is larger against its own loss by 1 / (1 - 1 / 2.2), that is 11/6, so it starts to oscillate at the Q code where the main tank reaches the trim's Q ratio, and a detector flags the oscillation. Reset clears the code to 0, and the tail stays off until the search is done. The loop then steps the code up from 0, waits 64 clocks at each code, samples the flag through a two-flop synchroniser, and holds the first code at which the replica oscillates. Where the replica never oscillates it holds 15 and raises ``no_onset``. A search takes at most 1024 clocks (10.24 us at 100 MHz).
+On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (``rtl/dorq_q_cal.sv``), against a replica tank. The replica is a scaled copy of the tank's active part whose negative conductance is larger against its own loss by 1 / (1 - 1 / 2.2), that is 11/6, so it starts to oscillate at the Q code where the main tank reaches the trim's Q ratio, and a detector flags the oscillation. Reset clears the code to 0, and the tail stays off until the search is done. The loop then steps the code up from 0, waits 256 clocks at each code, samples the flag through a two-flop synchroniser, and holds the first code at which the replica oscillates. Where the replica never oscillates it holds 15 and raises ``no_onset``. A search takes 1 + 256 (code + 1) clocks, at most 4097 (41 us at 100 MHz). The search finds the Q code for the bank code on bank0 to bank3 while it runs. Apply the channel's bank code before reset release or cal_start, and pulse cal_start after every change of the bank code. A held code keeps the Q ratio of 2.0 only near the die temperature at which it was searched. Pulse cal_start once the die has warmed and whenever its temperature has moved since the last search.
 
 .. list-table::
    :header-rows: 1
@@ -155,6 +157,9 @@ On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (`
    * - rst_n
      - input
      - Asynchronous reset, active low
+   * - cal_start
+     - input
+     - A pulse of one clock or more, synchronous to clk, that restarts the search from q 0
    * - osc
      - input
      - Replica oscillation flag, asynchronous to clk
@@ -167,8 +172,11 @@ On chip the Q code is searched at power-up by a synchronous block, dorq_q_cal (`
    * - no_onset
      - output
      - No code made the replica oscillate, q holds 15
+   * - replica_en
+     - output
+     - To the IP's replica_en, high from reset release or cal_start until done
 
-The replica and its detector exist as the Verilog-A model only. The loop was run against that model in ngspice (``d_cosim`` with Icarus, the code bus wired to the replica's q0 to q3 by pin name) at tt, at the trimmed bank code and at bank code 0. It held the trim's code at both: 15 with ``no_onset`` at bank code 8, where the trim's Q ratio at q 15 is only 1% over 2.5, and 9 at bank code 0 (``model`` bench, schematic of dorq_bias with the four drawn cells extracted, figures in the table below). Through the stock OpenROAD flow on sky130hd at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, the loop is 65 cells (761 um2 of cells) on a 50 x 50 um die, with a worst setup slack of 5.11 ns, a worst hold slack of 0.21 ns and no routing violation (``flow`` bench).
+The replica and its detector are transistors in the top level: the replica bank and the enable gate are drawn, and the detector is simulated from its schematic. The loop run against the model (``d_cosim`` with Icarus, ``model`` bench at tt) held 14 at bank code 8 and 12 at bank code 0, the trim's codes. The whole search on transistors (``make search``, tt, schematic netlists) held 15 at bank code 10 and 12 at bank code 0 after 41.0 and 33.3 us. Through the stock OpenROAD flow on sky130hd at the ss -40 C 1.60 V and ff -40 C 1.95 V libraries with a 5% derate, the loop is 103 cells (946 um2 of cells) on a 50 x 50 um die, with a worst setup slack of 5.82 ns, a worst hold slack of 0.208 ns and no routing violation (``flow`` bench, ``signoff sim ... flow --corner tt``).
 
 Behavioural model
 -----------------
@@ -287,7 +295,7 @@ Limitations
 -----------
 
 * The noise figure comes from ngspice's ``.noise``, whose MOS models leave out induced gate noise, so it is optimistic.
-* The replica tank and its detector, which the power-up loop searches against, exist as the Verilog-A model only, and the loop has been run against that model at tt alone.
+* The oscillation detector is simulated from its schematic and is not drawn, and the whole search on transistors has run once, at tt on the schematic netlists.
 * The model leaves out the mixer's own nonlinearity, because the mixer load is folded into its tank.
 * The coils are lumped models with a series and a parallel loss. Magic extracts no inductance, and neither the coils nor their coupling to the cells is extracted.
 * The drawn cells are extracted with capacitance only, so wiring resistance is left out.

@@ -209,5 +209,10 @@ The plan was reviewed once before design work, against the specification and its
      - Every noise figure 0.22 to 0.28 dB high
      - The source takes dtemp, set to 290 K less the corner's temperature.
      - ``ac`` (row source_noise_temperature)
+   * - DR43
+     - A Q code searched at another bank code, or on a colder die, is held where the Q ratio is under 2.0.
+     - Fails q_ratio in use
+     - The datasheet and README: apply the bank code first; pulse cal_start after each bank change and once warm.
+     - Documents only; the crossing case is open
 
 The review also checked four smaller points. The per-run model loading cost was measured (see the README). The trim is one routine of the measurement package rather than a ``.control`` search. Power is taken from the IP's own supply source, with the mixer load and the reference on a second bench source. The mode pin, an open iref and headroom at ss_cold were held after checking, and the first two are shown by the ``open_mode`` and ``idle`` benches.

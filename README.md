@@ -54,7 +54,7 @@ Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `ma
 | Power-up loop: worst slack (ns), routing violations | at least 0, 0 | 0.21, 0 | | | |
 | Loop against the model: held code against the trim's, bank 8 and bank 0 | differ by at most 1 | 14 and 14, 12 and 12 | | | |
 
-The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The tail headroom is the drain of a sink unit, behind its switch at the bit-3 tail, less its saturation voltage. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse. These three and the DAC, idle and open-mode rows are the project's own. The stretch row on the selective-mode IIP3 is met at every corner, because each slice of the cross pair runs at the full-scale current density at every Q code, the trim aims at 2.2, and the M1 replica follows M1's drain voltage (design notes, Linearity at every corner). The power-up loop's rows come from its testbench and reset test in Icarus and from the stock OpenROAD flow on sky130hd (slow and fast libraries, 5% derate), and the loop against the model from `d_cosim` in ngspice at tt, where neither case ended on the no-onset fallback. The replica tank that the loop searches against exists as the model only, and `signoff/pending` lists it. CI prints that list.
+The noise figure comes from `.noise`, whose MOS models leave out induced gate noise, so it is optimistic. The tail headroom is the drain of a sink unit, behind its switch at the bit-3 tail, less its saturation voltage. The supply figures are the largest impedance of the IP's vdd behind the bond wire from 2.2 to 2.8 GHz and the ring-down after a common-mode current pulse. These three and the DAC, idle and open-mode rows are the project's own. The stretch row on the selective-mode IIP3 is met at every corner, because each slice of the cross pair runs at the full-scale current density at every Q code, the trim aims at 2.2, and the M1 replica follows M1's drain voltage (design notes, Linearity at every corner). The power-up loop's rows come from its testbench and reset test in Icarus and from the stock OpenROAD flow on sky130hd (slow and fast libraries, 5% derate), and the loop against the model from `d_cosim` in ngspice at tt, where neither case ended on the no-onset fallback. CI prints `signoff/pending`, the list of open items.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions, electrical characteristics at each corner, linearity, area and main curves, with every figure marked as coming from the model, the schematic or the extracted layout. Its figure tables are written by `doc/datasheet_table.py` from the `spec/values.csv` of a sign-off run.
 
@@ -132,7 +132,7 @@ The power-up loop (`rtl/dorq_q_cal.sv`, synthesisable SystemVerilog) is delivere
 | done, no_onset | output | the search has ended; no code oscillated and 15 is held |
 | replica_en | output | to the IP's replica_en, high from reset release or cal_start until done |
 
-The loop steps q from 0, waits 256 clocks at each code, and holds the first code at which the synchronised flag is set. A search takes 1 + 256 (code + 1) clocks, at most 41 us.
+The loop steps q from 0, waits 256 clocks at each code, and holds the first code at which the synchronised flag is set. A search takes 1 + 256 (code + 1) clocks, at most 41 us. The search finds the Q code for the bank code on bank0 to bank3 while it runs. Apply the channel's bank code before reset release or cal_start, and pulse cal_start after every change of the bank code. A held code keeps the Q ratio of 2.0 only near the die temperature at which it was searched. Pulse cal_start once the die has warmed and whenever its temperature has moved since the last search.
 
 With iref at zero the circuit is idle. The source coils (1.1 nH, Q 8) and the tank coil (2.0 nH differential, Q 8) are lumped models in `spice/coils.spice`, outside the drawn core. The gate coils (10 nH, Q 30) belong to the board and sit in the test fixture.
 
