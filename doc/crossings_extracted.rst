@@ -1,5 +1,7 @@
 Written by ``make crossings`` on 2026-12-24 01:44 UTC from commit ``17c875c-dirty``, on the extracted netlists of the drawn cells, with dorq_bias from its schematic: ``signoff sim signoff/crossings/crossings.toml tune ac kick tone dac`` at each crossing, mismatch left out. Each figure is the worst of the row over its modes and bank codes, as signoff's table gives it.
 
+Note added by hand after the run, not by ``make crossings``: this run's port source made its noise at 317 K, not 290 K, so its NF column reads 0.21 to 0.29 dB high. The noise factor for a 290 K source is this run's less 27/290.
+
 .. list-table::
    :header-rows: 1
 
