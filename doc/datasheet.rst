@@ -24,7 +24,7 @@ Block diagram
                        <-- q[3:0], replica_en              |
                                                dorq_osc_detect --> osc_flag --> power-up loop
 
-The input pair, the cross pair, the tail DAC, the capacitor bank and dorq_bias are drawn in Magic. dorq_bias holds the reference diode, which is also the DAC reference, and the replica of M1 that biases the input gates through res_high_po. The replica sits under a copy of M1's cascode, so its drain follows M1's. The cross pair is four slices, one on each Q code bit's tail. The top level joins the cells with the coil models, a 100 fF pad estimate on each rf pin, the supply decoupling at the centre tap and estimated wire loads between the cells.
+The input pair, the cross pair, the tail DAC, the capacitor bank, dorq_bias, the replica bank and the tail enable gate are drawn in Magic; the oscillation detector is a schematic. dorq_bias holds the reference diode, which is also the DAC reference, and the replica of M1 that biases the input gates through res_high_po. The replica sits under a copy of M1's cascode, so its drain follows M1's. The cross pair is four slices, one on each Q code bit's tail. The top level joins the cells with the coil models, a 100 fF pad estimate on each rf pin, the supply decoupling at the centre tap and estimated wire loads between the cells.
 
 Ports
 -----
@@ -138,7 +138,7 @@ The bank code switches MIM units across the tank and moves its centre frequency 
 
 The receiver's channel calibration chooses both codes. In the testbenches a trim stands for it. The trim picks the bank code whose wide-mode tank centre lies nearest 2.4 GHz. At that bank code it picks the lowest Q code whose loaded Q reaches 2.2 times the wide-mode Q, never a code at which the tank impedance has a negative real part at its peak, and q 15 where no code reaches the ratio. The gain, tone gain, noise figure, S11 and Q ratio below are taken at the trimmed codes, which the table gives for each corner.
 
-On chip the power-up loop below searches the Q code. The search finds the Q code for the bank code on bank0 to bank3 while it runs. Apply the channel's bank code before reset release or cal_start, and pulse cal_start after every change of the bank code. A held code keeps the Q ratio of 2.0 only near the die temperature at which it was searched. Pulse cal_start once the die has warmed and whenever its temperature has moved since the last search. A code searched at another bank code, or at a colder die, can leave the Q ratio under 2.0, which fails the specification's selective-mode Q row.
+On chip the power-up loop below searches the Q code. The search finds the Q code for the bank code on bank0 to bank3 while it runs. Apply the channel's bank code before reset release or cal_start, and pulse cal_start after every change of the bank code. A held code keeps the Q ratio of 2.0 only near the die temperature at which it was searched. Pulse cal_start once the die has warmed and whenever its temperature has moved since the last search. A code searched at another bank code, or on a colder die, can leave the Q ratio under 2.0, which fails the specification's selective-mode Q row.
 
 Power-up loop
 -------------
@@ -256,7 +256,7 @@ Area
 .. include:: datasheet_figures.rst
    :start-after: .. area of the drawn cells
 
-The core area is the sum of the five drawn cells. The supply decoupling, the pad estimates and the coils lie outside the drawn cells. None of them is counted. The top level has no layout, and the sum leaves out the spacing and wiring between the cells.
+The core area is the sum of the seven drawn cells. The supply decoupling, the pad estimates and the coils lie outside the drawn cells. None of them is counted. The top level has no layout, and the sum leaves out the spacing and wiring between the cells.
 
 Curves
 ------

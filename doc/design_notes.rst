@@ -700,7 +700,7 @@ These are the plan's targets, not the specification's limits. Figures from the C
 
 * Steps under 50 MHz at typical. The largest step at typical is 53.9 MHz, because the step grows as the cube of the frequency. The specification's 60 MHz holds at every corner (55.4 MHz at ss_hot).
 * Gain. It is 18.2 dB in wide mode and 24.6 dB in selective mode at typical, above the 16 dB planned.
-* Noise figure. It is 2.3 dB at typical and 2.7 dB at ss_hot, below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
+* Noise figure. It is 2.04 dB at typical and 2.48 dB at ss_hot (CI run on a clean clone of commit 20a2bdf, extracted, the detector from its schematic), below the 3.3 dB planned. ngspice's MOS noise has no induced gate noise, so the figure is optimistic.
 * Q ratio at ss_hot. The budget's 2.2 is missed with 2.14, because the Q window is used to its edge and the slices' narrower fingers gave slightly less g there. The specification's 2.0 holds.
 
 The stretch row on the selective-mode IIP3 is met at every corner (attempts in Linearity at every corner). No limit of the specification is missed, so no attempt at a missed limit has been recorded.

@@ -22,34 +22,34 @@ dorq_tank_lna is a 2.4 GHz receive LNA for a low-power transceiver on SKY130, fr
 
 ## Results
 
-Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 79103e1. All five leaf cells are drawn in Magic, and every analog figure below comes from their capacitance-only extraction, with the supply decoupling and the coils from the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.2 times the wide-mode Q without a negative tank resistance (q 15 where none does).
+Figures from `signoff run signoff/dorq_tank_lna.toml`, as `.ci/run` (through `make test`) ran it on a clean clone of this design at commit 20a2bdf. Seven leaf cells are drawn in Magic, and every analog figure below comes from their capacitance-only extraction, with the oscillation detector from its schematic and the supply decoupling and the coils from the top level. Rows marked model come from the Verilog-A model, fitted in the same run from block benches on those netlists. In selective mode the codes are the trim's: the bank code whose wide-mode tank centre lies nearest 2.4 GHz, then the lowest Q code that reaches 2.2 times the wide-mode Q without a negative tank resistance (q 15 where none does).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Gain at 2.4 GHz, wide (dB) | at least 10 | 18.2 | 18.1 | 18.1 | 19.3 |
+| Gain at 2.4 GHz, wide (dB) | at least 10 | 18.1 | 18.1 | 18.1 | 19.3 |
 | Gain at 2.4 GHz, selective (dB) |  | 24.6 | 25.0 | 24.6 | 25.8 |
 | Tone gain, wide and selective (dB) | at least 10 | 18.1, 24.5 | 18.1, 24.9 | 18.1, 24.6 | 19.2, 25.7 |
-| Noise figure, selective (dB) | at most 5 | 2.29 | 2.01 | 2.70 | 1.67 |
+| Noise figure, selective (dB) | at most 5 | 2.04 | 1.75 | 2.48 | 1.39 |
 | S11, wide and selective (dB) | at most -8 | -15.1, -15.0 | -14.9, -14.6 | -15.8, -15.5 | -16.9, -15.4 |
 | Lowest bank centre, worse mode (GHz) | at most 2.3 | 2.163 | 2.061 | 2.063 | 2.271 |
 | Highest bank centre, worse mode (GHz) | at least 2.6 | 2.722 | 2.627 | 2.630 | 2.818 |
 | Largest adjacent step (MHz) | at most 60 | 53.9 | 55.3 | 55.4 | 52.1 |
 | Loaded Q ratio, selective over wide | at least 2 | 2.27 | 2.25 | 2.14 | 2.23 |
 | Kick decay at q 15, codes 0 and 15 | at most 0.1 | 7.7e-06, 3.3e-06 | 2.8e-05, 3.6e-06 | 2.6e-06, 5.7e-06 | 2.7e-04, 8.5e-06 |
-| Kick decay, 24 mismatch samples | at most 0.1 | 3.3e-06 to 9.3e-06 | | | 7.3e-06 to 4.3e-04 |
+| Kick decay, 24 mismatch samples | at most 0.1 | 3.3e-06 to 8.6e-06 | | | 6.9e-06 to 3.5e-04 |
 | Supply power at q 15 (mW) | at most 18 at tt | 13.2 |  |  |  |
 | Tail headroom at q 15 (V) | at least 0 | 0.33 | 0.34 | 0.10 | 0.57 |
 | r at q 15, 2.4 GHz and bank code 0 |  | 0.61, 0.71 | 0.65, 0.73 | 0.54, 0.62 | 0.70, 0.82 |
 | Trimmed bank code, Q code |  | 8, 14 | 5, 13 | 5, 15 | 11, 12 |
-| DAC full scale at q 15 (mA) |  | 3.36 | 2.59 | 3.85 | 2.66 |
+| DAC full scale at q 15 (mA) |  | 3.35 | 2.59 | 3.85 | 2.66 |
 | DAC steps, least and most (LSB) | 0.5 to 1.5 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 | 1.000, 1.000 |
-| Supply impedance in the band (ohm), ring-down | at most 15, 0.1 | 7.6, 0.020 | 8.1, 0.012 | 8.8, 0.006 | 6.6, 0.043 |
-| Supply current with iref at zero (uA) | at most 20 | 6.9 | 6.1 | 5.8 | 8.5 |
-| Tail current with the mode pin open (pA) | at most 1 uA | 619 | 507 | 1319 | 592 |
+| Supply impedance in the band (ohm), ring-down | at most 15, 0.1 | 7.0, 0.031 | 7.4, 0.019 | 8.0, 0.013 | 6.2, 0.068 |
+| Supply current with iref at zero (uA) | at most 20 | 13.6 | 12.1 | 11.4 | 16.7 |
+| Tail current with the mode pin open (pA) | at most 1 uA | 619 | 507 | 1321 | 594 |
 | Model against transistors, selective peak gain (dB, model) | at most 1 | 0.04 | 0.02 | 0.03 | 0.01 |
 | IIP3, selective (dBm, model) | at least -15, stretch | -10.3 | -12.5 | -7.0 | -13.0 |
 | Input 1 dB compression, selective (dBm, model) |  | -16.5 | -19.5 | -13.5 | -19.7 |
-| IIP3, model against a transistor two-tone at -45 dBm (dB) | at most 2 | 1.06 | | | |
+| IIP3, model against a transistor two-tone at -45 dBm (dB) | at most 2 | 1.04 | | | |
 | Power-up loop: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Power-up loop: worst slack (ns), routing violations | at least 0, 0 | 0.21, 0 | | | |
 | Loop against the model: held code against the trim's, bank 8 and bank 0 | differ by at most 1 | 14 and 14, 12 and 12 | | | |
@@ -58,7 +58,7 @@ The noise figure comes from `.noise`, whose MOS models leave out induced gate no
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, operating conditions, electrical characteristics at each corner, linearity, area and main curves, with every figure marked as coming from the model, the schematic or the extracted layout. Its figure tables are written by `doc/datasheet_table.py` from the `spec/values.csv` of a sign-off run.
 
-The table above is from the CI run of commit 79103e1, before the replica, its detector and the enable gate joined the top level; the CI run of this commit is summarised under Cost. The replica's own figures, from `signoff sim` at tt on the extracted netlists with the detector from its schematic (the detector is not drawn yet):
+The table above is from the CI run of commit 20a2bdf, which is summarised under Cost. The replica's own figures, from `signoff sim` at tt on the extracted netlists with the detector from its schematic (the detector is not drawn yet):
 
 | Figure | Row | tt |
 |---|---|---|
@@ -170,6 +170,6 @@ Tests (pytest on the measurement package, then `signoff run` on every configurat
 
 ## Cost
 
-On a clean clone of commit 3fc8165, with an empty HOME, the whole `.ci/run` exited 0 in 2760 s (46 min) on this 8-core machine, set-up included, over the 30-minute aim. Two cores were busy with `make search` for the first 20 minutes of it. The amplifier's configuration and seven cells' ended SIGNOFF PASS with the three faults caught, and dorq_osc_detect's SIGNOFF OPEN on its pending row. The replica about doubles the extracted device count of every whole-amplifier bench, and a `kick` run now takes about 2 minutes against 68 s before. The figures of earlier commits follow.
+On a clean clone of commit 20a2bdf, with an empty HOME, the whole `.ci/run` exited 0 in 1993 s (33 min) on this 8-core machine with nothing else running, set-up included, over the 30-minute aim. The amplifier's configuration and seven cells' ended SIGNOFF PASS with the three faults caught, and dorq_osc_detect's SIGNOFF OPEN on its pending row. The replica about doubles the extracted device count of every whole-amplifier bench, and a `kick` run now takes about 2 minutes against 68 s before. The figures of earlier commits follow.
 
 Each ngspice run pays about 0.16 s to load the kit's models. The extracted netlists hold one device a finger, so a bench of the whole amplifier costs several times its schematic run. On a clean clone of commit 79103e1, with an empty HOME, the whole `.ci/run` took 836 s (13 min 56 s) wall on this 8-core machine, set-up included: the amplifier's rows 743 s, its faults 28 s, each drawn cell's configuration 10 to 20 s. Of the 4814 s of ngspice time in the amplifier's run folders (one thread a run), `kick` with its 48 mismatch samples took 71%, `model` 9%, `tone` 8%, `ac` 4% and `tune` 2%, and the rest under 2% each. The CPU time of that `.ci/run` was not measured; `signoff run` of the amplifier alone on 5 cores, one commit before the replica's cascode, used 76 CPU minutes. That leaves about 16 minutes of the 30-minute aim for the replica's benches. `make two-tone` takes about 20 minutes for two corners side by side on 8 cores, extracted.
